@@ -1,0 +1,45 @@
+Soutra at the held code: distortion
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/ip/filter.spice
+.include @ROOT@/ip/soutra.spice
+
+* analog top first, so every deck of a sample draws the same mismatch
+xdut vdd 0 pinp pinn outp outn pref iref pd code4 code3 code2 code1 code0 pre step chop cal_en cmp soutra
+
+* supply and references
+vsupply vdd 0 {vdd}
+vvref vrefs 0 0.9
+rvref vrefs pref 100
+iiref vdd iref 20u
+rirefo vdd iref 5meg
+ciref iref 0 0.5p
+
+* code pins at DC, calibration path off
+vc4 code4 0 @C4@
+vc3 code3 0 @C3@
+vc2 code2 0 @C2@
+vc1 code1 0 @C1@
+vc0 code0 0 @C0@
+vpd pd 0 0
+vpre pre 0 0
+vstep step 0 0
+vchop chop 0 0
+vcal cal_en 0 0
+
+* input, 50 ohm per side
+vinp sinp 0 sin(0.9 @HD_AMPLITUDE@ 5meg)
+rinp sinp pinp 50
+vinn sinn 0 sin(0.9 @HD_AMPLITUDE_NEG@ 5meg)
+rinn sinn pinn 50
+
+* ADC sampler load
+coutp outp 0 0.3p
+coutn outn 0 0.3p
+
+.control
+save v(pinp) v(pinn) v(outp) v(outn)
+tran 0.05n @HD_STOP@ 0 @MAXSTEP@
+wrdata hd.txt v(pinp) v(pinn) v(outp) v(outn)
+.endc
+.end

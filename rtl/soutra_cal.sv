@@ -1,0 +1,117 @@
+// Cutoff calibration sequencer
+
+module soutra_cal #(
+    parameter int SETTLE_CYCLES = 8,
+    parameter int PRECHARGE_CYCLES = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic       cmp,
+    output logic [4:0] code,
+    output logic       done,
+    output logic       pre,
+    output logic       step,
+    output logic       chop,
+    output logic       cal_en
+);
+
+    typedef enum logic [2:0] {SETTLE, PRECHARGE, STEP, HOLD, SYNC, FINISHED} state_t;
+
+    logic       reset;
+    logic       cmp_meta, cmp_sync;
+    state_t     state;
+    logic [3:0] count;
+    logic [4:0] trial;
+
+    // pd acts as a reset too
+    assign reset = !rst_n || pd;
+
+    // synchronise the comparator
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            cmp_meta <= 1'b0;
+            cmp_sync <= 1'b0;
+        end else begin
+            cmp_meta <= cmp;
+            cmp_sync <= cmp_meta;
+        end
+    end
+
+    // search from midscale, one bit per trial
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            state  <= SETTLE;
+            count  <= '0;
+            code   <= 5'b10000;
+            trial  <= 5'b10000;
+            done   <= 1'b0;
+            pre    <= 1'b0;
+            step   <= 1'b0;
+            cal_en <= 1'b0;
+        end else begin
+            case (state)
+                SETTLE: begin
+                    cal_en <= 1'b1;
+                    pre    <= 1'b1;
+                    if (count == 4'(SETTLE_CYCLES - 1)) begin
+                        state <= PRECHARGE;
+                        count <= '0;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
+                end
+                PRECHARGE: begin
+                    if (count == 4'(PRECHARGE_CYCLES - 1)) begin
+                        state <= STEP;
+                        count <= '0;
+                        pre   <= 1'b0;
+                        step  <= 1'b1;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
+                end
+                STEP: begin
+                    state <= HOLD;
+                    step  <= 1'b0;
+                end
+                HOLD: begin
+                    state <= SYNC;
+                end
+                SYNC: begin
+                    // Two cycles pass so the decision taken at the end of HOLD clears both flops.
+                    if (count == 4'd1) begin
+                        count <= '0;
+                        if (cmp_sync)
+                            code <= (code & ~trial) | (trial >> 1);
+                        else
+                            code <= code | (trial >> 1);
+                        trial <= trial >> 1;
+                        if (trial == 5'b00001) begin
+                            state  <= FINISHED;
+                            done   <= 1'b1;
+                            cal_en <= 1'b0;
+                        end else begin
+                            state <= PRECHARGE;
+                            pre   <= 1'b1;
+                        end
+                    end else begin
+                        count <= count + 4'd1;
+                    end
+                end
+                default: begin
+                    state <= FINISHED;
+                end
+            endcase
+        end
+    end
+
+    // swap the replica at the falling edge inside the window
+    always_ff @(negedge clk or posedge reset) begin
+        if (reset)
+            chop <= 1'b0;
+        else
+            chop <= step;
+    end
+
+endmodule

@@ -1,0 +1,1 @@
+# Soutra support code
