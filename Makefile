@@ -4,9 +4,12 @@ PYTHON ?= python3
 COSIM := build/cosim
 RTL := rtl/soutra_cal.sv rtl/soutra_cal_cosim.sv
 
-.PHONY: all cosim test calibrate signoff clean
+.PHONY: all setup cosim test calibrate signoff clean
 
 all: cosim
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 cosim: $(COSIM)/soutra_cal_cosim.so
 
@@ -18,13 +21,13 @@ $(COSIM)/soutra_cal_cosim.so: $(RTL)
 	test -f $(COSIM)/.so || (cat $(COSIM)/vlnggen.log; echo "vlnggen made no library"; exit 1)
 	mv $(COSIM)/.so $@
 
-test: cosim
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-calibrate: cosim
+calibrate: setup cosim
 	signoff sim signoff/soutra.toml calibrate --corner tt
 
-signoff: cosim
+signoff: setup cosim
 	signoff run signoff/soutra.toml
 
 clean:

@@ -29,9 +29,15 @@ HD_PERIODS = 2
 NOISE_BAND = (100e3, 100e6)
 CM_BAND = 100e6
 
+# One input device whose threshold shift shows the mismatch draw of a deck
+DRAW = re.compile(r"@m\.xdut\.xfilter\.xota1\.xmip\.\w+\[delvto\]\s*=\s*(\S+)")
+
 # ngspice lines that void a run
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                       r"no such vector|cannot open|unable to open|singular matrix", re.I | re.M)
+
+
+DRAWS = {}
 
 
 class BenchError(RuntimeError):
@@ -52,7 +58,7 @@ def fill(template, values):
 
 
 def run_ngspice(folder, name, deck):
-    """Run one deck in the bench folder; returns its CPU seconds."""
+    """Run one deck in the bench folder; returns its CPU seconds and its draw."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -65,7 +71,10 @@ def run_ngspice(folder, name, deck):
         reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
         raise BenchError(f"ngspice failed on {name}.sp ({reason}); see {log}")
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    say(f"{name}: ngspice took {seconds:.1f} s of CPU")
+    if not (draw := DRAW.search(text)):
+        raise BenchError(f"{name}.sp printed no threshold shift of xota1.xmip; see {log}")
+    say(f"{name}: ngspice took {seconds:.1f} s of CPU; xota1.xmip threshold shift {float(draw[1]) * 1e3:.4f} mV")
+    DRAWS[name] = float(draw[1])
     return seconds
 
 
@@ -156,7 +165,7 @@ def main():
     link = folder / "logic.so"
     link.unlink(missing_ok=True)
     link.symlink_to(LOGIC)
-    common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT}
+    common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT, "VDD": vdd}
 
     figures, cpu = transient(folder, common, vdd)
     code = figures["code"]
@@ -170,6 +179,11 @@ def main():
     figures |= more
     cpu += seconds
     figures["cpu_s"] = cpu
+
+    # Every deck must have drawn the same mismatch as the transient.
+    if len(set(DRAWS.values())) != 1:
+        raise BenchError(f"the decks drew different mismatch: {DRAWS}")
+    figures["draw_mv"] = DRAWS["tran"] * 1e3
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -47,7 +47,7 @@ ac dec 50 100k 1g
 let gain = mag((v(outp) + v(outn)) / (v(pinp) + v(pinn)))
 wrdata ac_cm.txt gain
 alter @vinn[acphase] = 180
-alter vc4 dc = {vdd}
+alter vc4 dc = @VDD@
 alter vc3 dc = 0
 alter vc2 dc = 0
 alter vc1 dc = 0
@@ -55,5 +55,6 @@ alter vc0 dc = 0
 ac dec 50 100k 1g
 let gain = mag((v(outp) - v(outn)) / (v(pinp) - v(pinn)))
 wrdata ac_mid.txt gain
+print @m.xdut.xfilter.xota1.xmip.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end
