@@ -2,7 +2,8 @@
 
 module soutra_cal #(
     parameter int SETTLE_CYCLES = 8,
-    parameter int PRECHARGE_CYCLES = 3
+    parameter int PRECHARGE_CYCLES = 3,
+    parameter int HOLD_CYCLES = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -76,7 +77,13 @@ module soutra_cal #(
                     step  <= 1'b0;
                 end
                 HOLD: begin
-                    state <= SYNC;
+                    // The comparator gets two periods, since its slowest decision takes more than one.
+                    if (count == 4'(HOLD_CYCLES - 1)) begin
+                        state <= SYNC;
+                        count <= '0;
+                    end else begin
+                        count <= count + 4'd1;
+                    end
                 end
                 SYNC: begin
                     // Two cycles pass so the decision taken at the end of HOLD clears both flops.

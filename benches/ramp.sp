@@ -1,0 +1,86 @@
+Replica ramp against the filter at code 16
+.include ip/filter.spice
+.param tclk=20n edge=0.2n tpre=10n
+.param tstep={tpre+3*tclk}
+
+* supply, reference current and vref
+vdd vdd 0 {vdd}
+iiref vdd iref 20u
+riref vdd iref 5meg
+ciref vdd iref 0.5p
+vpd pd 0 0
+vvref vref0 0 0.9
+rvref vref0 vref 50
+
+* bias and DAC at code 16
+xbias vdd 0 iref pd vbn vbp vcn vcp bias
+vd4 d4 0 {vdd}
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
+cwtune vtune 0 50f
+cwtuner vtuner 0 10f
+
+* filter at the same code, 50 ohm sources and the sampler load
+vinp sinp 0 dc 0.9 ac 0.5
+vinn sinn 0 dc 0.9 ac -0.5
+rinp sinp finp 50
+rinn sinn finn 50
+xfilter vdd 0 finp finn foutp foutn vref vtune vcn vcp vbn filter
+cfoutp foutp 0 0.3p
+cfoutn foutn 0 0.3p
+
+* logic drive: pre for three periods, then one window with chop in its second half
+ven en0 0 pwl(0 0 2n 0 {2n+edge} {vdd})
+ren en0 cal_en 100
+vpre pre0 0 pwl(0 0 {tpre} 0 {tpre+edge} {vdd} {tstep} {vdd} {tstep+edge} 0)
+rpre pre0 pre 100
+vstep step0 0 pwl(0 0 {tstep} 0 {tstep+edge} {vdd} {tstep+tclk} {vdd} {tstep+tclk+edge} 0)
+rstep step0 step 100
+vchop chop0 0 pwl(0 0 {tstep+tclk/2} 0 {tstep+tclk/2+edge} {vdd} {tstep+tclk} {vdd} {tstep+tclk+edge} 0)
+rchop chop0 chop 100
+
+* replica on its own line, as in the top level
+xladder vdd 0 vref vbn vbp cal_en vsp vsn vpp vpn ladder
+xrep vdd 0 vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn replica
+xcmp vdd 0 outp outn vbn cal_en cmp comparator
+
+* second replica on the filter's own line, which the trim compares against
+xladder2 vdd 0 vref vbn vbp cal_en vsp2 vsn2 vpp2 vpn2 ladder
+xrep2 vdd 0 vtune vcn vcp vbn vref vsp2 vsn2 vpp2 vpn2 pre step chop cal_en outp2 outn2 replica
+xcmp2 vdd 0 outp2 outn2 vbn cal_en cmp2 comparator
+
+.control
+save v(foutp) v(foutn) v(finp) v(finn) v(outp) v(outn) v(vpp) v(vpn) v(outp2) v(outn2) v(vpp2) v(vpn2) v(vtune) v(vtuner)
+
+* filter cutoff at code 16
+ac dec 200 1meg 200meg
+let gain = db((v(foutp) - v(foutn))/(v(finp) - v(finn)))
+let gain_dc = gain[0]
+meas ac fc when gain=gain_dc-3.0103 fall=1
+let fc_mhz = fc/1e6
+let fc_err_pct = (fc/40e6 - 1)*100
+print fc_mhz fc_err_pct
+
+* replica ramp over one window
+tran 10p 95n 0 20p
+meas tran vtune_v find v(vtune) at=69n
+meas tran vtuner_v find v(vtuner) at=69n
+let tap = v(vpp) - v(vpn)
+let ramp = v(outn) - v(outp)
+let tap2 = v(vpp2) - v(vpn2)
+let ramp2 = v(outn2) - v(outp2)
+meas tran thr find tap at=69.8n
+meas tran start find ramp at=69.8n
+meas tran stop find ramp at=94n
+meas tran thr2 find tap2 at=69.8n
+meas tran start2 find ramp2 at=69.8n
+meas tran stop2 find ramp2 at=94n
+let ramp_err_pct = (start - stop - thr)/thr*100
+let ramp_vtune_err_pct = (start2 - stop2 - thr2)/thr2*100
+let trim_err_pct = ramp_vtune_err_pct - ac1.fc_err_pct
+print vtune_v vtuner_v ramp_err_pct ramp_vtune_err_pct trim_err_pct
+.endc
+.end

@@ -1,0 +1,135 @@
+Replica integrator
+.subckt replica_inv vdd vss a y
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends replica_inv
+
+.subckt replica_nand vdd vss a b y
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends replica_nand
+
+* common-mode feedback amplifier, half scale
+.subckt replica_cmfb vdd vss outp outn vref vbn a
+xmtp tp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn tn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmop m outp tp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrp a vref tp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmon m outn tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrn a vref tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma a m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends replica_cmfb
+
+* transmission gate, on when en is high
+.subckt replica_tg vdd vss a b en enb
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends replica_tg
+
+* precharge gate, sized so its turn-off charge cancels that of the window gate
+.subckt replica_tgs vdd vss a b en enb
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=7.02 ps=7.02
+.ends replica_tgs
+
+.subckt replica vdd vss vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn
+
+* control decode
+xi_en vdd vss cal_en cal_enb replica_inv
+xi_pre vdd vss pre preb replica_inv
+xi_step vdd vss step stepb replica_inv
+xi_chop vdd vss chop chopb replica_inv
+xg_straight vdd vss step chopb straightb replica_nand
+xi_straight vdd vss straightb straight replica_inv
+xg_cross vdd vss step chop crossb replica_nand
+xi_cross vdd vss crossb cross replica_inv
+
+* bias gates, off when disabled
+xt_vcn vdd vss vcn vcnr cal_en cal_enb replica_tg
+xm_vcnoff vcnr cal_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt_vcp vdd vss vcp vcpr cal_en cal_enb replica_tg
+xm_vcpoff vcpr cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt_vbn vdd vss vbn vbnr cal_en cal_enb replica_tg
+xm_vbnoff vbnr cal_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* step inputs
+* Each input returns to vref through one ladder unit, the resistance of its
+* step tap, so both edges of the window see the same source.
+xt_stepp vdd vss vsn inp step stepb replica_tg
+xt_stepn vdd vss vsp inn step stepb replica_tg
+xt_holdp vdd vss inp rholdp stepb step replica_tg
+xt_holdn vdd vss inn rholdn stepb step replica_tg
+xr_holdp rholdp vref vss sky130_fd_pr__res_high_po w=2.85 l=2.27
+xr_holdn rholdn vref vss sky130_fd_pr__res_high_po w=2.85 l=2.27
+
+* input chopper
+xt_ia vdd vss inp ina chopb chop replica_tg
+xt_ib vdd vss inn inb chopb chop replica_tg
+xt_iax vdd vss inn ina chop chopb replica_tg
+xt_ibx vdd vss inp inb chop chopb replica_tg
+
+* input halves, half of the integrator's
+xmia da ina sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmta sa vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmib db inb sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmtb sb vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* cross-coupled caps cancel input cgd
+xka da inb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
+xkb db ina sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
+
+* nmos cascodes
+xmca oa vcnr da vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
+xmcb ob vcnr db vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
+
+* pmos loads from node a, cascoded
+xmla qa nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xmlb qb nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xmka oa vcpr qa vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+xmkb ob vcpr qb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+
+* cmff replica and node a diode
+xmra dr ina sra vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrta sra vtuner vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrb dr inb srb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrtb srb vtuner vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmrc nodea vcnr dr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
+xmd qd nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xmdk nodea vcpr qd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+
+* common-mode feedback, half of the integrator's
+xcmfb vdd vss oa ob vref vbnr nodea replica_cmfb
+
+* output chopper and window switches
+xt_oa vdd vss oa outp straight straightb replica_tg
+xt_ob vdd vss ob outn straight straightb replica_tg
+xt_oax vdd vss oa outn cross crossb replica_tg
+xt_obx vdd vss ob outp cross crossb replica_tg
+
+* precharge to the threshold taps
+xt_prep vdd vss vpn outp pre preb replica_tgs
+xt_pren vdd vss vpp outn pre preb replica_tgs
+
+* preset the ota outputs to the same taps
+* The output chopper is open during pre, so without these the ota outputs
+* would float and share charge with the capacitors when the window opens.
+xt_preap vdd vss vpn oa pre preb replica_tg
+xt_prebn vdd vss vpp ob pre preb replica_tg
+
+* replica capacitors, MIM plus the fixed share as MOS capacitance
+xc_mimp outp vss sky130_fd_pr__cap_mim_m3_1 w=14.16 l=14.16
+xc_mimn outn vss sky130_fd_pr__cap_mim_m3_1 w=14.16 l=14.16
+xc_mosp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc_mosn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire loads (estimated, remove when drawn)
+cw1 outp vss 10f
+cw2 outn vss 10f
+cw3 oa vss 5f
+cw4 ob vss 5f
+cw5 nodea vss 3f
+
+.ends replica
