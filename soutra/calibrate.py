@@ -183,7 +183,7 @@ def main():
     # Every deck must have drawn the same mismatch as the transient.
     if len(set(DRAWS.values())) != 1:
         raise BenchError(f"the decks drew different mismatch: {DRAWS}")
-    figures["draw_mv"] = DRAWS["tran"] * 1e3
+    figures["xmip_shift_mv"] = DRAWS["tran"] * 1e3
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
