@@ -4,13 +4,6 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends replica_inv
 
-.subckt replica_nand vdd vss a b y
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends replica_nand
-
 * common-mode feedback amplifier, half scale
 .subckt replica_cmfb vdd vss outp outn vref vbn a
 xmtp tp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,10 +35,6 @@ xi_en vdd vss cal_en cal_enb replica_inv
 xi_pre vdd vss pre preb replica_inv
 xi_step vdd vss step stepb replica_inv
 xi_chop vdd vss chop chopb replica_inv
-xg_straight vdd vss step chopb straightb replica_nand
-xi_straight vdd vss straightb straight replica_inv
-xg_cross vdd vss step chop crossb replica_nand
-xi_cross vdd vss crossb cross replica_inv
 
 * bias gates, off when disabled
 xt_vcn vdd vss vcn vcnr cal_en cal_enb replica_tg
@@ -72,24 +61,38 @@ xt_iax vdd vss inn ina chop chopb replica_tg
 xt_ibx vdd vss inp inb chop chopb replica_tg
 
 * input halves, half of the integrator's
-xmia da ina sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmia ia ina sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 xmta sa vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmib db inb sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmib ib inb sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 xmtb sb vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cross-coupled caps cancel input cgd
-xka da inb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
-xkb db ina sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
+xka ia inb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
+xkb ib ina sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
 
 * nmos cascodes
 xmca oa vcnr da vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
 xmcb ob vcnr db vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
 
 * pmos loads from node a, cascoded
-xmla qa nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-xmlb qb nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xmla la nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xmlb lb nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 xmka oa vcpr qa vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 xmkb ob vcpr qb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+
+* drain chopper
+* The chop swaps currents at the cascode sources, where both sides sit at
+* nearly the same voltage, so the swap moves no charge between the capacitors.
+* Swapping the ota outputs instead shared their 70 to 80 fF with the opposite
+* capacitor and briefly shorted the two, which moved the crossing with corner.
+xsia da chopb ia vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsib db chopb ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsiax db chop ia vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsibx da chop ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsla qa chop la vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslb qb chop lb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslax qb chopb la vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslbx qa chopb lb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cmff replica and node a diode
 xmra dr ina sra vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -103,25 +106,25 @@ xmdk nodea vcpr qd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28
 * common-mode feedback, half of the integrator's
 xcmfb vdd vss oa ob vref vbnr nodea replica_cmfb
 
-* output chopper and window switches
-xt_oa vdd vss oa outp straight straightb replica_tg
-xt_ob vdd vss ob outn straight straightb replica_tg
-xt_oax vdd vss oa outn cross crossb replica_tg
-xt_obx vdd vss ob outp cross crossb replica_tg
+* window switches
+xt_oa vdd vss oa outp step stepb replica_tg
+xt_ob vdd vss ob outn step stepb replica_tg
 
 * precharge to the threshold taps
 xt_prep vdd vss vpn outp pre preb replica_tgs
 xt_pren vdd vss vpp outn pre preb replica_tgs
 
 * preset the ota outputs to the same taps
-* The output chopper is open during pre, so without these the ota outputs
+* The window switches are open during pre, so without these the ota outputs
 * would float and share charge with the capacitors when the window opens.
 xt_preap vdd vss vpn oa pre preb replica_tg
 xt_prebn vdd vss vpp ob pre preb replica_tg
 
 * replica capacitors, MIM plus the fixed share as MOS capacitance
-xc_mimp outp vss sky130_fd_pr__cap_mim_m3_1 w=14.16 l=14.16
-xc_mimn outn vss sky130_fd_pr__cap_mim_m3_1 w=14.16 l=14.16
+* The ota outputs stay on their own capacitor through the window, so their
+* junctions are part of c_rep. The MIM is trimmed at typical for that.
+xc_mimp outp vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xc_mimn outn vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xc_mosp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_mosn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
