@@ -1,7 +1,8 @@
-Replica ramp against the filter at code 16
+Replica ramp against the filter
 .include ip/filter.spice
 .param tclk=20n edge=0.2n tpre=10n
 .param tstep={tpre+3*tclk}
+.csparam vddc={vdd}
 
 * supply, reference current and vref
 vdd vdd 0 {vdd}
@@ -53,6 +54,20 @@ xrep2 vdd 0 vtune vcn vcp vbn vref vsp2 vsn2 vpp2 vpn2 pre step chop cal_en outp
 xcmp2 vdd 0 outp2 outn2 vbn cal_en cmp2 comparator
 
 .control
+* sweep vectors live in the constant plot, so they outlast each analysis
+let fcs = vector(32)*0
+let b4 = 0
+let b3 = 0
+let b2 = 0
+let b1 = 0
+let b0 = 0
+let errs = vector(2)*0
+let code = 0
+let low = 0
+let trial = 0
+let base = 0
+let code40 = 0
+
 save v(foutp) v(foutn) v(finp) v(finn) v(outp) v(outn) v(vpp) v(vpn) v(outp2) v(outn2) v(vpp2) v(vpn2) v(vtune) v(vtuner)
 
 * filter cutoff at code 16
@@ -82,5 +97,75 @@ let ramp_err_pct = (start - stop - thr)/thr*100
 let ramp_vtune_err_pct = (start2 - stop2 - thr2)/thr2*100
 let trim_err_pct = ramp_vtune_err_pct - ac1.fc_err_pct
 print vtune_v vtuner_v ramp_err_pct ramp_vtune_err_pct trim_err_pct
+
+* filter cutoff at every code
+let code = 0
+while code < 32
+  let b4 = vddc*(floor(code/16) - 2*floor(code/32))
+  let b3 = vddc*(floor(code/8) - 2*floor(code/16))
+  let b2 = vddc*(floor(code/4) - 2*floor(code/8))
+  let b1 = vddc*(floor(code/2) - 2*floor(code/4))
+  let b0 = vddc*(code - 2*floor(code/2))
+  alter vd4 dc=$&b4
+  alter vd3 dc=$&b3
+  alter vd2 dc=$&b2
+  alter vd1 dc=$&b1
+  alter vd0 dc=$&b0
+  ac dec 100 5meg 150meg
+  let gain = db((v(foutp) - v(foutn))/(v(finp) - v(finn)))
+  let gain_dc = gain[0]
+  meas ac fcode when gain=gain_dc-3.0103 fall=1
+  let fcs[code] = fcode
+  let code = code + 1
+end
+
+* bracket 40 MHz between two codes
+let code = 0
+while code < 31
+  if fcs[code] < 40e6
+    let low = code
+  end
+  let code = code + 1
+end
+let code40 = low + (40e6 - fcs[low])/(fcs[low+1] - fcs[low])
+
+* replica on the filter's line at both codes
+let trial = 0
+while trial < 2
+  let code = low + trial
+  let b4 = vddc*(floor(code/16) - 2*floor(code/32))
+  let b3 = vddc*(floor(code/8) - 2*floor(code/16))
+  let b2 = vddc*(floor(code/4) - 2*floor(code/8))
+  let b1 = vddc*(floor(code/2) - 2*floor(code/4))
+  let b0 = vddc*(code - 2*floor(code/2))
+  alter vd4 dc=$&b4
+  alter vd3 dc=$&b3
+  alter vd2 dc=$&b2
+  alter vd1 dc=$&b1
+  alter vd0 dc=$&b0
+  tran 10p 95n 0 20p
+  let tap2 = v(vpp2) - v(vpn2)
+  let ramp2 = v(outn2) - v(outp2)
+  meas tran sthr find tap2 at=69.8n
+  meas tran sstart find ramp2 at=69.8n
+  meas tran sstop find ramp2 at=94n
+  let errs[trial] = (sstart - sstop - sthr)/sthr*100
+  let trial = trial + 1
+end
+
+* crossing code and the cutoff it implies
+let code_zero = low + errs[0]/(errs[0] - errs[1])
+let base = floor(code_zero)
+if base < 0
+  let base = 0
+end
+if base > 30
+  let base = 30
+end
+let fc_zero = fcs[base] + (code_zero - base)*(fcs[base+1] - fcs[base])
+let ramp_low_err_pct = errs[0]
+let ramp_high_err_pct = errs[1]
+let tracking_err_pct = (fc_zero/40e6 - 1)*100
+print code40 code_zero ramp_low_err_pct ramp_high_err_pct tracking_err_pct
 .endc
 .end
