@@ -1,7 +1,7 @@
 // Cutoff calibration sequencer
 
 module soutra_cal #(
-    parameter int SETTLE_CYCLES = 8,
+    parameter int SETTLE_CYCLES = 12,
     parameter int PRECHARGE_CYCLES = 3,
     parameter int HOLD_CYCLES = 2
 ) (
