@@ -143,8 +143,8 @@ xt_prebn vdd vss vpp ob pre preb replica_tg
 * junctions and the sense capacitors are part of c_rep. The MIM is trimmed at
 * typical for that. The fixed share of c_rep is already larger than the
 * filter's, so it carries no MOS capacitor.
-xc_mimp outp vss sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65
-xc_mimn outn vss sky130_fd_pr__cap_mim_m3_1 w=11.65 l=11.65
+xc_mimp outp vss sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
+xc_mimn outn vss sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
 
 * wire loads (estimated, remove when drawn)
 cw1 outp vss 10f
