@@ -8,14 +8,16 @@ from pathlib import Path
 B = 57          # base cells of the vtune array
 WK = 1.40       # fixed sink source width at vbp
 NDIV = 10       # divider units, one on top
-UF = 2          # fingers of 0.6 um per unit cell
-UL = 1          # unit cell length
+# Units are 2.4/2, four times the area of 1.2/1, because the two arrays'
+# mismatch lands directly in the cutoff.
+UF = 4          # fingers of 0.6 um per unit cell
+UL = 2          # unit cell length
 KF = 1          # cascode fingers of 0.6 um per unit
 KL = 0.5        # cascode length
 VC = "vcd"      # array cascode gate
 DW = 0.75       # array cascode diode width
 DL = 1          # array cascode diode length
-M = 0           # extra cells on the loop diode
+M = 0.45        # extra cells on the loop diode, centres the target code
 KL2 = 4         # sink mirror length
 CG = "vcl"      # generator cascode gate
 Q = 1           # quarter-scale loop copies
@@ -36,6 +38,17 @@ def nmos(name, d, g, s, w, l, nf, lvt=False, b='vss'):
 
 def cells(n, f=1):
     return round(0.6 * n * f, 2)
+
+def parts(units):
+    # whole units as fingers at UL, one fraction as a single finger at a longer L
+    whole = int(units)
+    frac = units - whole
+    out = []
+    if whole:
+        out.append((whole * UF, UL))
+    if frac > 1e-9:
+        out.append((1, UL / (UF * frac)))
+    return out
 
 L = []
 L.append('* Tuning DAC, typed out by ip/dac.py')
@@ -81,7 +94,8 @@ if VC == 'vcd':
     L.append(pmos('xmcd', 'vcd', 'vcd', 'vdd', DW, DL, 1, True))
     L.append('')
 L.append('* loop mirrors, half the code 16 current')
-L.append(pmos('xmpd', 'cpd', 'vp', 'vdd', cells(nl+M,UF), UL, (nl+M)*UF))
+for k, (f, l) in enumerate(parts(nl + M)):
+    L.append(pmos('xmpd' + ('x' if k else ''), 'cpd', 'vp', 'vdd', round(0.6 * f, 2), l, f))
 L.append(pmos('xmpdk', 'vp', VC, 'cpd', round(0.6*(nl+M)*KF,2), KL, int((nl+M)*KF), True))
 L.append(pmos('xmpr', 'cpr', 'vp', 'vdd', cells(nl,UF), UL, nl*UF))
 L.append(pmos('xmprk', 'vtref', VC, 'cpr', round(0.6*nl*KF,2), KL, int(nl*KF), True))
@@ -121,17 +135,6 @@ L.append(pmos('xmpup', 'vp', 'pdb', 'vdd', 1, 0.15, 1))
 L.append(nmos('xmpdf', 'vtref', 'pd', 'vss', 1, 0.15, 1))
 L.append('')
 
-def parts(units):
-    # whole units as fingers at UL, one fraction as a single finger at a longer L
-    whole = int(units)
-    frac = units - whole
-    out = []
-    if whole:
-        out.append((whole * UF, UL))
-    if frac > 1e-9:
-        out.append((1, UL / (UF * frac)))
-    return out
-
 def cell(tag, name, c, s, units):
     p = parts(units)
     for k, (f, l) in enumerate(p):
@@ -169,9 +172,14 @@ def array(tag, out, base, half):
 
 def generator(tag, out):
     L.append(f'* {out} generator, half-scale ota half')
+    L.append('* Input and triode are series-parallel copies of the w=8 and w=3 devices, four')
+    L.append('* times their area: the two generators\' threshold mismatch lands directly in the cutoff.')
     L.append(nmos(f'xmgc{tag}', out, CG, f'gd{tag}', 12, 0.25, 3, True))
-    L.append(nmos(f'xmg{tag}', f'gd{tag}', 'vref', f'gs{tag}', 8, 0.5, 2))
-    L.append(nmos(f'xmgt{tag}', f'gs{tag}', out, 'vss', 3, 0.5, 1))
+    L.append(nmos(f'xmg{tag}', f'gd{tag}', 'vref', f'gi{tag}', 16, 0.5, 4))
+    L.append(nmos(f'xmgi{tag}', f'gi{tag}', 'vref', f'gs{tag}', 16, 0.5, 4))
+    for k in range(2):
+        L.append(nmos(f'xmgt{tag}{k}', f'gs{tag}', out, f'gm{tag}{k}', 3, 0.5, 1))
+        L.append(nmos(f'xmgu{tag}{k}', f'gm{tag}{k}', out, 'vss', 3, 0.5, 1))
     L.append(nmos(f'xmpd{tag}', out, 'pd', 'vss', 1, 0.15, 1))
     L.append('')
 

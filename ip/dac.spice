@@ -48,9 +48,10 @@ xmcs vcd ks vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58
 xmcd vcd vcd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 nf=1 ad=0.217 as=0.217 pd=2.08 ps=2.08
 
 * loop mirrors, half the code 16 current
-xmpd cpd vp vdd vdd sky130_fd_pr__pfet_01v8 w=43.2 l=1 nf=72 ad=12.528 as=12.528 pd=128.16 ps=128.16
-xmpdk vp vcd cpd vdd sky130_fd_pr__pfet_01v8_lvt w=21.6 l=0.5 nf=36 ad=6.264 as=6.264 pd=64.08 ps=64.08
-xmpr cpr vp vdd vdd sky130_fd_pr__pfet_01v8 w=43.2 l=1 nf=72 ad=12.528 as=12.528 pd=128.16 ps=128.16
+xmpd cpd vp vdd vdd sky130_fd_pr__pfet_01v8 w=86.4 l=2 nf=144 ad=25.056 as=25.056 pd=256.32 ps=256.32
+xmpdx cpd vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1.11111 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmpdk vp vcd cpd vdd sky130_fd_pr__pfet_01v8_lvt w=21.87 l=0.5 nf=36 ad=6.342 as=6.342 pd=64.62 ps=64.62
+xmpr cpr vp vdd vdd sky130_fd_pr__pfet_01v8 w=86.4 l=2 nf=144 ad=25.056 as=25.056 pd=256.32 ps=256.32
 xmprk vtref vcd cpr vdd sky130_fd_pr__pfet_01v8_lvt w=21.6 l=0.5 nf=36 ad=6.264 as=6.264 pd=64.08 ps=64.08
 
 * quarter-scale generator at vref
@@ -78,25 +79,25 @@ xmpup vp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xmpdf vtref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vtune array, base and binary cells
-xmbt cbt vp vdd vdd sky130_fd_pr__pfet_01v8 w=68.4 l=1 nf=114 ad=19.836 as=19.836 pd=202.92 ps=202.92
+xmbt cbt vp vdd vdd sky130_fd_pr__pfet_01v8 w=136.8 l=2 nf=228 ad=39.672 as=39.672 pd=405.84 ps=405.84
 xmbkt vtune vcd cbt vdd sky130_fd_pr__pfet_01v8_lvt w=34.2 l=0.5 nf=57 ad=9.918 as=9.918 pd=101.46 ps=101.46
-xmut0 ct0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
+xmut0 ct0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=2 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
 xmkt0 st0 vcd ct0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot0 vtune db0 st0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt0 vss d0 st0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmut1 ct1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
+xmut1 ct1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
 xmkt1 st1 vcd ct1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
 xmsot1 vtune db1 st1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt1 vss d1 st1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmut2 ct2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
+xmut2 ct2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=2 nf=16 ad=2.784 as=2.784 pd=28.48 ps=28.48
 xmkt2 st2 vcd ct2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
 xmsot2 vtune db2 st2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt2 vss d2 st2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmut3 ct3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=1 nf=16 ad=2.784 as=2.784 pd=28.48 ps=28.48
+xmut3 ct3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=2 nf=32 ad=5.568 as=5.568 pd=56.96 ps=56.96
 xmkt3 st3 vcd ct3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.5 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
 xmsot3 vtune db3 st3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt3 vss d3 st3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmut4 ct4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=1 nf=32 ad=5.568 as=5.568 pd=56.96 ps=56.96
+xmut4 ct4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=2 nf=64 ad=11.136 as=11.136 pd=113.92 ps=113.92
 xmut4f ct4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt4 st4 vcd ct4 vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.5 nf=16 ad=2.784 as=2.784 pd=28.48 ps=28.48
 xmsot4 vtune db4 st4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,13 +116,13 @@ xmsoet1 tet1 db1 set1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as
 xmsoot1 vtune db4 tet1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdet1 vss d1 set1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsddt1 vss d4 set1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmuet2 cet2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
+xmuet2 cet2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=2 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
 xmket2 set2 vcd cet2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsoet2 tet2 db2 set2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsoot2 vtune db4 tet2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdet2 vss d2 set2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsddt2 vss d4 set2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmuet3 cet3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
+xmuet3 cet3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
 xmket3 set3 vcd cet3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
 xmsoet3 tet3 db3 set3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsoot3 vtune db4 tet3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -129,34 +130,40 @@ xmsdet3 vss d3 set3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0
 xmsddt3 vss d4 set3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vtune generator, half-scale ota half
+* Input and triode are series-parallel copies of the w=8 and w=3 devices, four
+* times their area: the two generators' threshold mismatch lands directly in the cutoff.
 xmgct vtune vcl gdt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmgt gdt vref gst vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmgtt gst vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgt gdt vref git vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmgit git vref gst vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmgtt0 gst vtune gmt0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgut0 gmt0 vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgtt1 gst vtune gmt1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgut1 gmt1 vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpdt vtune pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vtuner array, base and binary cells
-xmbr cbr vp vdd vdd sky130_fd_pr__pfet_01v8 w=67.2 l=1 nf=112 ad=19.488 as=19.488 pd=199.36 ps=199.36
+xmbr cbr vp vdd vdd sky130_fd_pr__pfet_01v8 w=134.4 l=2 nf=224 ad=38.976 as=38.976 pd=398.72 ps=398.72
 xmbkr vtuner vcd cbr vdd sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.5 nf=56 ad=9.744 as=9.744 pd=99.68 ps=99.68
 * base less half an lsb
 xmuhr chr vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkhr vtuner vcd chr vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmur0 cr0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
+xmur0 cr0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=2 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
 xmkr0 sr0 vcd cr0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsor0 vtuner db0 sr0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdr0 vss d0 sr0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmur1 cr1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
+xmur1 cr1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
 xmkr1 sr1 vcd cr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
 xmsor1 vtuner db1 sr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdr1 vss d1 sr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmur2 cr2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
+xmur2 cr2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=2 nf=16 ad=2.784 as=2.784 pd=28.48 ps=28.48
 xmkr2 sr2 vcd cr2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
 xmsor2 vtuner db2 sr2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdr2 vss d2 sr2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmur3 cr3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=1 nf=16 ad=2.784 as=2.784 pd=28.48 ps=28.48
+xmur3 cr3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=2 nf=32 ad=5.568 as=5.568 pd=56.96 ps=56.96
 xmkr3 sr3 vcd cr3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.5 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
 xmsor3 vtuner db3 sr3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdr3 vss d3 sr3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmur4 cr4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=1 nf=32 ad=5.568 as=5.568 pd=56.96 ps=56.96
+xmur4 cr4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=2 nf=64 ad=11.136 as=11.136 pd=113.92 ps=113.92
 xmur4f cr4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkr4 sr4 vcd cr4 vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.5 nf=16 ad=2.784 as=2.784 pd=28.48 ps=28.48
 xmsor4 vtuner db4 sr4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -175,13 +182,13 @@ xmsoer1 ter1 db1 ser1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as
 xmsoor1 vtuner db4 ter1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsder1 vss d1 ser1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsddr1 vss d4 ser1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmuer2 cer2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
+xmuer2 cer2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=2 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
 xmker2 ser2 vcd cer2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsoer2 ter2 db2 ser2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsoor2 vtuner db4 ter2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsder2 vss d2 ser2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsddr2 vss d4 ser2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmuer3 cer3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
+xmuer3 cer3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
 xmker3 ser3 vcd cer3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
 xmsoer3 ter3 db3 ser3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsoor3 vtuner db4 ter3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -189,9 +196,15 @@ xmsder3 vss d3 ser3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0
 xmsddr3 vss d4 ser3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vtuner generator, half-scale ota half
+* Input and triode are series-parallel copies of the w=8 and w=3 devices, four
+* times their area: the two generators' threshold mismatch lands directly in the cutoff.
 xmgcr vtuner vcl gdr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmgr gdr vref gsr vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmgtr gsr vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgr gdr vref gir vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmgir gir vref gsr vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmgtr0 gsr vtuner gmr0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgur0 gmr0 vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgtr1 gsr vtuner gmr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgur1 gmr1 vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpdr vtuner pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads (estimated, remove when drawn)
