@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. The first review found six faults (R1 to R6), which the plan fixed before any design work. A second review of the plan found four more cases (S1 to S4), each worked through by hand and then checked here with the shortest simulation that shows it. The table gives the failing case, its severity, the fix, and the bench or run that covers it. Figures name the bench and corner that made them; every figure is from schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - A replica precharge of one period through a 10 kohm tap stops 6% short at tt and 11% at ss, and the search then sets the cutoff to 37.6 and 35.5 MHz.
+     - blocks cutoff
+     - Precharge for three periods from the code change. The taps were also cut to 2 kohm (S1), so the residual is far below the budget.
+     - ``precharge`` bench, row ``replica_precharge``: PRECHARGE_FIGURES
+   * - R2
+     - The replica's own offset current integrates with the step (several mV at its input, 2.5% of cutoff per mV).
+     - blocks cutoff_mismatch
+     - Input and output chopper swapped at the falling edge inside the window; the capacitors are isolated after the window.
+     - ``drift`` bench over ten samples at tt, row ``replica_drift``: DRIFT_FIGURES
+   * - R3
+     - Three CMFB loops close on v1, so breaking one leaves a gain that never reaches 0 dB, and benching one cell measures a third of the loop gain.
+     - blocks cmfb_pm
+     - The ``cmfb`` deck breaks the three v1 CMFB outputs together in current mode, fed from one test source, and fails when a loop has no 0 dB crossing.
+     - ``cmfb`` deck at every corner, row ``cmfb_pm``: CMFB_FIGURES
+   * - R4
+     - 0.96 mA for four OTAs cannot make 355 uS, and raising the current lets vtune starve the DAC cascode at ss_hot.
+     - blocks cutoff at tt and ss_hot
+     - The triode-degenerated half reaches gm/I of about 3.9 /V, so 355 uS needs about 90 uA a half. The triode devices were widened to W6 to keep vtune low.
+     - ``tuning`` bench, rows ``tuning_low``, ``tuning_high``, ``vtune_headroom``, ``dac_headroom``: TUNING_FIGURES
+   * - R5
+     - Unbudgeted cutoff terms (fixed 0.3 pF load, finite gain, truncation centring, large-signal gm, ladder ratio, step edges) reach -4.5% at ff_cold.
+     - costs margin on cutoff
+     - C_rep carries a MOS share for the non-MIM capacitance; the ladder ratio is 10:2 units (5.0, -0.5% against 201/40) and its error is trimmed into C_rep; the step returns through one ladder unit; the half-unit offset comes from a separate vtuner generator (S2).
+     - ``calibrate`` at every corner, row ``cutoff``: CUTOFF_FIGURES
+   * - R6
+     - The CI estimate left out faults, the build and a 2-core machine.
+     - costs CI time
+     - Every bench fixes its maximum time step; the calibrate bench prints its CPU time.
+     - CPU_FIGURES
+   * - S1
+     - The replica's offset current flows through the precharge taps while the output chopper is closed, so the ramp starts off its 402 mV.
+     - blocks cutoff at corners
+     - Held, and worse than predicted: with the OTA on the capacitors during precharge, even 2 kohm taps gave -9.1% at tt and -59% at ss_cold, because the common-mode and output-conductance currents flow too. The ladder is 2 kohm a tap, fed with 100 uA during calibration only, and the OTA is isolated from the capacitors during precharge while its own outputs are preset to the taps through separate gates.
+     - Fixed. ``precharge`` bench (row ``replica_precharge``).
+   * - S2
+     - With one vtune line, a half-unit current taken from the replica cannot lower its gm, so truncation is not centred.
+     - costs 1.5% of cutoff margin
+     - The DAC has a second Vtune generator for the replica, fed by a copy of I_tune less half an LSB.
+     - Fixed. ``ip/dac.spice``; ``calibrate`` at every corner.
+   * - S3
+     - At ss and -40 C with low MIM, the target gm lies below code 0; at ff, 85 C with high MIM it lies above code 31.
+     - blocks cutoff at crossings
+     - CROSSING_FIX
+     - CROSSING_FIGURES
+   * - S4
+     - Without an NMOS cascode the OTA's gain stays near 35 to 40 dB, and the cutoff falls by 2.5/A0.
+     - costs cutoff margin over corners
+     - An lvt NMOS cascode was added to the OTA, its CMFF pair, the Vtune generators and the replica. The gain is now 43 to 46 dB, still short of 56 dB, because the bias leaves the input drain about 0.36 V and the PMOS load about 0.3 V.
+     - Still open. ``integrator`` bench, row ``ota_gain`` (listed in the open items): GAIN_FIGURES

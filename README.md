@@ -52,7 +52,7 @@ The analog top `soutra` takes the logic's outputs (code, pre, step, chop, cal_en
 
 ## Calibration sequence
 
-After reset the code is 10000 and the logic waits eight clock periods for the bias and the common-mode loops. Each of the five bits then takes a trial: the replica capacitors precharge to vref ∓ 201 mV for three periods from the code change, the 80 mV step drives the replica for exactly one period, the chopper swaps the replica's inputs and outputs at the falling clock edge inside that window, and the capacitors hold for one period while the comparator decides. The decision passes a two-flop synchroniser, so a trial takes seven periods. A high `cmp` means that the replica ramped too fast, and the trial bit is cleared. `done` rises 43 clock edges after reset release, `cal_en` falls to switch off the replica, comparator and ladder, and the code holds until the next reset.
+After reset the code is 10000 and the logic waits twelve clock periods for the bias, the DAC's reference loop and the common-mode loops. Each of the five bits then takes a trial of eight periods. The replica capacitors precharge to vref ∓ 201 mV for three periods from the code change. The 80 mV step then drives the replica for exactly one period, and the chopper swaps the replica's inputs and outputs at the falling clock edge inside that window. The capacitors hold for two periods while the comparator decides, and the decision passes a two-flop synchroniser. A high `cmp` means that the replica ramped too fast, so the trial bit is cleared. `done` rises 52 clock edges after reset release, `cal_en` falls to switch off the replica, comparator and ladder, and the code holds until the next reset.
 
 ## Files
 

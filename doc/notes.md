@@ -27,3 +27,21 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 **Precharge moved by the replica's own currents.** With the OTA connected to the capacitors during precharge, its offset, common-mode and output-conductance currents flowed through the ladder taps. Even on 2 kohm taps the precharged difference was -9.1% at tt and -59% at ss_cold, which confirms a case from the second review of the plan. The ladder was cut to 2 kohm a tap and fed with 100 uA during calibration only, and the OTA is now isolated from the capacitors while they precharge.
 
 **Comparator too slow.** Its first stage saturates during the 402 mV ramp, and the node between the stages recovered across a large gate. A smaller second-stage gate and a larger tail current brought the rising decision to 13 ns, but the falling decision still took 19 to 24 ns (`comparator` bench).
+
+**Make-before-break output chopper.** The replica's first chopper swapped the OTA outputs between the capacitors. Its straight and crossed gates overlapped for about 200 ps, and the outputs' 70 to 80 fF of junction and switch capacitance shared charge at the swap. The replica then ran 8.8% fast at tt but only 4.3% fast at ss_cold, so the cold corners calibrated 7% high. The chopper now swaps currents at the cascode sources, where both sides of each switch sit at nearly the same voltage, and each OTA output stays on its own capacitor for the whole window.
+
+**Replica triodes in another model bin.** The half-scale replica used triodes of W3, and the integrator W6, so the two fell in different model bins. Twice the replica's gm against the integrator's was 0.938 at tt and 0.881 at ff_cold. Each replica triode is now two W6 devices in series, which keeps the integrator's bin at half the conductance.
+
+**Replica common mode drooped 100 mV in the window.** The replica's CMFB pairs left their linear range at ±200 mV output, so the common mode fell through the ramp and turned into a differential error that changed with corner (window drift from +0.1% to -3.8%). The CMFB now senses the outputs through MIM capacitors whose common node is reset to vref outside the window, so the droop is 3 to 5 mV. Always-on copies of the chopper switches in the node A path keep the diode's drops equal to the branches'.
+
+**A fixed DAC current gave 53% more gm when cold.** gm per half at code 16 was 351 uS at tt and 538 uS at ss_cold, because a triode-degenerated branch has lower Vs and higher mobility when cold. At the cap crossings the target then fell below code 0 (ss, -40 C, low MIM) or above code 31 (ff, 85 C, high MIM). The DAC's unit current now comes from a loop that holds a fixed gm: a quarter-scale generator at vref and a copy at 0.9 vref on the same triode gate differ by a fixed current taken from the reference, so gm is about that current over 90 mV. gm at code 16 now spans about ±4% over process and temperature, and every target lands between codes 10.9 and 23.0 at the four corners and four cap crossings (`tuning` bench).
+
+**Vtune generator's input in triode at ss_hot.** With its cascode gate on vref, the generator's input drain sat 0.11 V below the OTA's, so the reference loop tracked the wrong gm. The generator cascodes now take a local copy of vcn.
+
+**Linear DAC could not meet both the span and the 3% step.** A linear array that spans ±35% at tt steps by more than 3% near the lowest landing code (ff_cold, low MIM). Above code 15 each LSB adds a quarter unit more, which keeps every step near the landing codes between 1.8% and 2.9%.
+
+**Reference loop start-up of 764 ns.** The loop's sink had to slew about 10 pF of array gates. A start-up kick pulls the array gate lines down until the reference generator conducts, which brings vtune within 0.1% in 218 ns. The logic now waits twelve periods, not eight, before the first trial.
+
+**Comparator decision longer than one period.** The falling decision takes 19 to 24 ns after a 402 mV ramp, so the logic holds the capacitors for two periods before the synchroniser samples the comparator.
+
+**Calibration 3.5% high at every corner after the DAC change.** The new DAC moved the replica's trim, and the search landed at 41.3 MHz at tt. The replica MIM was retrimmed from 11.65 to 10.95 um, which puts the replica's zero crossing on the filter's 40 MHz code at tt (`ramp` bench, tracking error -0.3% at 10.9 um).
