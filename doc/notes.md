@@ -16,6 +16,8 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **OTA DC gain 43 to 46 dB instead of 56 dB.** The bias leaves the PMOS load about 0.3 V and the input drain 0.36 V, so neither device is far into saturation. With an ideal vcp of vdd - 1.15 V the gain reached only 49.8 dB. This is still open.
 
+**CMFB loop gain read through a voltage break never crossed 0 dB.** Node A is a diode node of about 1 kohm, driven by the CMFB's high output resistance, so an inductor-and-capacitor voltage break there overstates the loop gain badly. The `cmfb` deck breaks the loops in current mode at node A instead, which agreed with a double-injection check within 0.8 degrees at tt.
+
 ## Bias, ladder, comparator and replica
 
 **The iref pin rose to about 95 V in power-down.** Switching the reference diode off left the bench's current source with no path. The diode now stays connected, and vbn is switched instead.
@@ -44,4 +46,6 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **Comparator decision longer than one period.** The falling decision takes 19 to 24 ns after a 402 mV ramp, so the logic holds the capacitors for two periods before the synchroniser samples the comparator.
 
-**Calibration 3.5% high at every corner after the DAC change.** The new DAC moved the replica's trim, and the search landed at 41.3 MHz at tt. The replica MIM was retrimmed from 11.65 to 10.95 um, which puts the replica's zero crossing on the filter's 40 MHz code at tt (`ramp` bench, tracking error -0.3% at 10.9 um).
+**Calibration 3.5% high at every corner after the DAC change.** The new DAC moved the replica's trim, and the search landed at 41.3 MHz at tt. The replica MIM was retrimmed from 11.65 to 10.95 um with the `ramp` bench, after which the whole circuit calibrates to 39.18 to 40.40 MHz at the four corners. The `ramp` bench later turned out to open its window before vtune has settled after cal_en rises: read once the line has settled, the replica runs about 3.3% faster than the filter at the same code, so the bench's tracking figure is not yet a trustworthy trim reference. The calibrate bench, which waits twelve periods as the logic does, is the reference until the ramp bench waits as long.
+
+**Replica-to-filter mismatch of about 3% sigma.** Over ten samples at tt the calibrated cutoff first spread with a sigma of 1.9 MHz, and three samples missed 38 MHz or 42 MHz. Zeroing the threshold mismatch of one device group at a time showed that the two Vtune generators and the two current arrays, which are separate devices for the filter and the replica, set most of the vtune-to-vtuner error. Their area was made four times larger at the same W/L and in the same model bins, which brought the ten samples to 38.32 to 40.37 MHz. The filter's own OTA mismatch (about 2.7%) and the replica's unchopped PMOS cascodes (about 2.2%) are the largest terms left.
