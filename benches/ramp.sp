@@ -1,6 +1,7 @@
 Replica ramp against the filter
 .include ip/filter.spice
-.param tclk=20n edge=0.2n tpre=10n
+* The window opens twelve periods after cal_en, as in the logic, so vtune has settled.
+.param tclk=20n edge=0.2n tpre=250n
 .param tstep={tpre+3*tclk}
 .csparam vddc={vdd}
 
@@ -80,19 +81,19 @@ let fc_err_pct = (fc/40e6 - 1)*100
 print fc_mhz fc_err_pct
 
 * replica ramp over one window
-tran 10p 95n 0 20p
-meas tran vtune_v find v(vtune) at=69n
-meas tran vtuner_v find v(vtuner) at=69n
+tran 10p 335n 0 20p
+meas tran vtune_v find v(vtune) at=309n
+meas tran vtuner_v find v(vtuner) at=309n
 let tap = v(vpp) - v(vpn)
 let ramp = v(outn) - v(outp)
 let tap2 = v(vpp2) - v(vpn2)
 let ramp2 = v(outn2) - v(outp2)
-meas tran thr find tap at=69.8n
-meas tran start find ramp at=69.8n
-meas tran stop find ramp at=94n
-meas tran thr2 find tap2 at=69.8n
-meas tran start2 find ramp2 at=69.8n
-meas tran stop2 find ramp2 at=94n
+meas tran thr find tap at=309.8n
+meas tran start find ramp at=309.8n
+meas tran stop find ramp at=334n
+meas tran thr2 find tap2 at=309.8n
+meas tran start2 find ramp2 at=309.8n
+meas tran stop2 find ramp2 at=334n
 let ramp_err_pct = (start - stop - thr)/thr*100
 let ramp_vtune_err_pct = (start2 - stop2 - thr2)/thr2*100
 let trim_err_pct = ramp_vtune_err_pct - ac1.fc_err_pct
@@ -143,12 +144,12 @@ while trial < 2
   alter vd2 dc=$&b2
   alter vd1 dc=$&b1
   alter vd0 dc=$&b0
-  tran 10p 95n 0 20p
+  tran 10p 335n 0 20p
   let tap2 = v(vpp2) - v(vpn2)
   let ramp2 = v(outn2) - v(outp2)
-  meas tran sthr find tap2 at=69.8n
-  meas tran sstart find ramp2 at=69.8n
-  meas tran sstop find ramp2 at=94n
+  meas tran sthr find tap2 at=309.8n
+  meas tran sstart find ramp2 at=309.8n
+  meas tran sstop find ramp2 at=334n
   let errs[trial] = (sstart - sstop - sthr)/sthr*100
   let trial = trial + 1
 end
