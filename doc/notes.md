@@ -46,6 +46,6 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **Comparator decision longer than one period.** The falling decision takes 19 to 24 ns after a 402 mV ramp, so the logic holds the capacitors for two periods before the synchroniser samples the comparator.
 
-**Calibration 3.5% high at every corner after the DAC change.** The new DAC moved the replica's trim, and the search landed at 41.3 MHz at tt. The replica MIM was retrimmed from 11.65 to 10.95 um with the `ramp` bench, after which the whole circuit calibrates to 39.18 to 40.40 MHz at the four corners. The `ramp` bench later turned out to open its window 68 ns after cal_en rose, before vtune had settled from the calibration path switching on. It now opens the window twelve periods after cal_en, as the logic does. Read that way at tt (`signoff sim signoff/soutra.toml ramp --corner tt`, commit after e4a3518), the replica's zero crossing sits at code 14.47 and the filter's 40 MHz code at 15.77, a tracking error of -3.1%. That agrees with the whole circuit landing at 39.18 MHz at tt. A C_rep about 3% larger would centre tt at 40 MHz; it is not made yet, because it needs the corner and mismatch runs again.
+**Calibration 3.5% high at every corner after the DAC change.** The new DAC moved the replica's trim, and the search landed at 41.3 MHz at tt. The replica MIM was retrimmed from 11.65 to 10.95 um with the `ramp` bench, after which the whole circuit calibrates to 39.18 to 40.40 MHz at the four corners. The `ramp` bench later turned out to open its window 68 ns after cal_en rose, before vtune had settled from the calibration path switching on. It now opens the window twelve periods after cal_en, as the logic does. Read that way at tt (`signoff sim signoff/soutra.toml ramp --corner tt`, run on the circuits of commit e4a3518 with this bench), the replica's zero crossing sits at code 14.47 and the filter's 40 MHz code at 15.77, a tracking error of -3.1%. That agrees with the whole circuit landing at 39.18 MHz at tt. A C_rep about 3% larger would centre tt at 40 MHz; it is not made yet, because it needs the corner and mismatch runs again.
 
 **Replica-to-filter mismatch of about 3% sigma.** Over ten samples at tt the calibrated cutoff first spread with a sigma of 1.9 MHz, and three samples missed 38 MHz or 42 MHz. Zeroing the threshold mismatch of one device group at a time showed that the two Vtune generators and the two current arrays, which are separate devices for the filter and the replica, set most of the vtune-to-vtuner error. Their area was made four times larger at the same W/L and in the same model bins, which brought the ten samples to 38.32 to 40.37 MHz. The filter's own OTA mismatch (about 2.7%) and the replica's unchopped PMOS cascodes (about 2.2%) are the largest terms left.
