@@ -1,4 +1,4 @@
-Bias generator
+* Bias generator
 .subckt bias vdd vss iref pd vbn vbp vcn vcp
 
 * Unit devices for every mirror: nfet_01v8 w=4 l=1 and pfet_01v8 w=16 l=1 nf=2

@@ -1,4 +1,4 @@
-Calibration comparator
+* Calibration comparator
 .subckt comparator vdd vss inp inn vbn cal_en out
 
 * enable inverter

@@ -1,4 +1,4 @@
-Calibration ladder
+* Calibration ladder
 .subckt ladder vdd vss vref vbn vbp cal_en vsp vsn vpp vpn
 
 * enable inverter
