@@ -26,7 +26,7 @@ The plan was reviewed twice before and during the first cut. The first review fo
      - Three CMFB loops close on v1, so breaking one leaves a gain that never reaches 0 dB, and benching one cell measures a third of the loop gain.
      - blocks cmfb_pm
      - The ``cmfb`` deck breaks the three v1 CMFB outputs together in current mode, fed from one test source, and fails when a loop has no 0 dB crossing.
-     - ``cmfb`` deck at every corner, row ``cmfb_pm``: 53.1, 57.8, 58.4 and 48.7 degrees at tt, ss_hot, ss_cold and ff_cold. Met, but the plan's 60-degree aim is missed at every corner. A scratch copy of the deck with only OTA1 broken had no crossing and printed no figure; that planted break is not yet a listed fault.
+     - ``cmfb`` deck at every corner, row ``cmfb_pm``: 53.1, 57.8, 58.4 and 48.7 degrees at tt, ss_hot, ss_cold and ff_cold. Met, but the plan's 60-degree aim is missed at every corner. The planted fault ``cmfb_single_break`` breaks only OTA1's loop; ``signoff run signoff/soutra.toml --only faults`` caught it at all four corners, where the deck found no crossing and gave no figure.
    * - R4
      - 0.96 mA for four OTAs cannot make 355 uS, and raising the current lets vtune starve the DAC cascode at ss_hot.
      - blocks cutoff at tt and ss_hot
