@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. The first review found six faults (R1 to R6), which the plan fixed before any design work. A second review of the plan found four more cases (S1 to S4), each worked through by hand and then checked here with the shortest simulation that shows it. Figures come from the ``.ci/run`` of commit e4a3518 on a clean clone on 2026-12-25, except where a row says otherwise. The table gives the failing case, its severity, the fix, and the bench or run that covers it. Figures name the bench and corner that made them; every figure is from schematics with estimated wire loads.
+The plan was reviewed twice before and during the first cut. The first review found six faults (R1 to R6), which the plan fixed before any design work. A second review of the plan found four more cases (S1 to S4), each worked through by hand and then checked here with the shortest simulation that shows it. Figures come from the ``.ci/run`` of commit ba3ed89 on a clean clone on 2026-12-25 (the run of e4a3518 gave the same figures), except where a row says otherwise. The table gives the failing case, its severity, the fix, and the bench or run that covers it. Figures name the bench and corner that made them; every figure is from schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed twice before and during the first cut. The first review fo
      - The CI estimate left out faults, the build and a 2-core machine.
      - costs CI time
      - Every bench fixes its maximum time step; the calibrate bench prints its CPU time.
-     - One calibrate run takes 125 to 140 s of ngspice CPU per corner; the whole ``.ci/run`` took 319 s of wall time on 8 cores. The run on two cores is not made yet.
+     - One calibrate run takes 125 to 140 s of ngspice CPU per corner; the whole ``.ci/run`` took 333 s of wall time on 8 cores. The run on two cores is not made yet.
    * - S1
      - The replica's offset current flows through the precharge taps while the output chopper is closed, so the ramp starts off its 402 mV.
      - blocks cutoff at corners

@@ -15,7 +15,7 @@ Each transconductor is a pseudo-differential OTA. Each half is an NMOS input deg
 
 ## Results
 
-Figures from the whole `signoff run signoff/soutra.toml` that `.ci/run` made of commit e4a3518 on a clean clone on 2026-12-25 (SIGNOFF OPEN: 23 of 31 items met, the rest in `signoff/pending`). Every figure is from schematics with estimated wire loads; nothing is drawn yet. The four corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C) and ff_cold (1.9 V, -40 C, low R and C).
+Figures from the whole `signoff run signoff/soutra.toml` that `.ci/run` made of commit ba3ed89 on a clean clone on 2026-12-25 (SIGNOFF OPEN: 23 of 31 spec items met, the rest in `signoff/pending`, and the planted fault caught). An earlier run of commit e4a3518, with the same circuits, gave the same figures. Every figure is from schematics with estimated wire loads; nothing is drawn yet. The four corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C) and ff_cold (1.9 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -88,4 +88,4 @@ After reset the code is 10000 and the logic waits twelve clock periods for the b
 
 ## Run time
 
-In the run named above, one calibrate bench took 125 to 140 s of ngspice CPU per corner (the transient with the logic takes 97 to 108 s of that), and the whole `.ci/run` took 319 s of wall time on 8 cores, of which `signoff run` took 307 s. The run on two cores that the design review asks for (`taskset -c 0,1`) has not been made yet.
+In the run named above, one calibrate bench took 125 to 140 s of ngspice CPU per corner (the transient with the logic takes 97 to 108 s of that), and the whole `.ci/run` took 333 s of wall time on 8 cores, of which `signoff run` took 319 s. The run on two cores that the design review asks for (`taskset -c 0,1`) has not been made yet.

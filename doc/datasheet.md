@@ -4,7 +4,7 @@ Soutra is a fully balanced second-order Butterworth gm-C lowpass with a 40 MHz c
 
 ## Performance
 
-Figures from the `.ci/run` of commit e4a3518 on a clean clone, 2026-12-25. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C) and ff_cold (1.9 V, -40 C, low R and C).
+Figures from the `.ci/run` of commit ba3ed89 on a clean clone, 2026-12-25 (the run of e4a3518 gave the same figures). The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C) and ff_cold (1.9 V, -40 C, low R and C).
 
 | Parameter | Condition | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The calibration transient at tt: the code during the search, `done`, and the dif
 
 ![Calibration](calibration.png)
 
-Both plots come from the calibrate run at tt of the same `.ci/run`, drawn by `python3 -m soutra.plots FOLDER --label LABEL` (the plot script needs matplotlib, which CI does not install).
+Both plots come from the calibrate run at tt of the `.ci/run` of e4a3518, drawn by `python3 -m soutra.plots FOLDER --label LABEL` (the plot script needs matplotlib, which CI does not install).
 
 ## Operating conditions
 
