@@ -41,7 +41,7 @@ The plan was reviewed twice before and during the first cut. The first review fo
      - The CI estimate left out faults, the build and a 2-core machine.
      - costs CI time
      - Every bench fixes its maximum time step; the calibrate bench prints its CPU time.
-     - One calibrate run takes 125 to 140 s of ngspice CPU per corner; the whole ``.ci/run`` took 333 s of wall time on 8 cores. The run on two cores is not made yet.
+     - One calibrate run takes 149 to 155 s of ngspice CPU per corner; the whole ``.ci/run`` took 333 s of wall time on 8 cores. The run on two cores is not made yet.
    * - S1
      - The replica's offset current flows through the precharge taps while the output chopper is closed, so the ramp starts off its 402 mV.
      - blocks cutoff at corners
