@@ -88,4 +88,4 @@ After reset the code is 10000 and the logic waits twelve clock periods for the b
 
 ## Run time
 
-In the run named above, one calibrate bench took 149 to 155 s of ngspice CPU per corner (the transient with the logic takes 114 to 120 s of that; the run of e4a3518 measured 125 to 140 s on a less loaded machine), and the whole `.ci/run` took 333 s of wall time on 8 cores, of which `signoff run` took 319 s. The run on two cores that the design review asks for (`taskset -c 0,1`) has not been made yet.
+In the run named above, one calibrate bench took 149 to 155 s of ngspice CPU per corner (the transient with the logic takes 114 to 120 s of that; the run of e4a3518 measured 125 to 140 s), and the whole `.ci/run` took 333 s of wall time on 8 cores, of which `signoff run` took 319 s. The run on two cores that the design review asks for (`taskset -c 0,1`) has not been made yet.
