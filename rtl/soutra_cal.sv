@@ -22,7 +22,8 @@ module soutra_cal #(
     logic       reset;
     logic       cmp_meta, cmp_sync;
     state_t     state;
-    logic [3:0] count;
+    logic [3:0] count, limit;
+    logic       last;
     logic [4:0] trial;
 
     // pd acts as a reset too
@@ -39,6 +40,21 @@ module soutra_cal #(
         end
     end
 
+    // last cycle of each counted state
+    always_comb begin
+        case (state)
+            SETTLE:    limit = 4'(SETTLE_CYCLES - 1);
+            PRECHARGE: limit = 4'(PRECHARGE_CYCLES - 1);
+            // The comparator gets two periods, since its slowest decision takes more than one.
+            HOLD:      limit = 4'(HOLD_CYCLES - 1);
+            // Two cycles pass so the decision taken at the end of HOLD clears both flops.
+            SYNC:      limit = 4'd1;
+            default:   limit = '0;
+        endcase
+    end
+
+    assign last = count == limit;
+
     // search from midscale, one bit per trial
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
@@ -51,25 +67,19 @@ module soutra_cal #(
             step   <= 1'b0;
             cal_en <= 1'b0;
         end else begin
+            count <= last ? '0 : count + 4'd1;
             case (state)
                 SETTLE: begin
                     cal_en <= 1'b1;
                     pre    <= 1'b1;
-                    if (count == 4'(SETTLE_CYCLES - 1)) begin
+                    if (last)
                         state <= PRECHARGE;
-                        count <= '0;
-                    end else begin
-                        count <= count + 4'd1;
-                    end
                 end
                 PRECHARGE: begin
-                    if (count == 4'(PRECHARGE_CYCLES - 1)) begin
+                    if (last) begin
                         state <= STEP;
-                        count <= '0;
                         pre   <= 1'b0;
                         step  <= 1'b1;
-                    end else begin
-                        count <= count + 4'd1;
                     end
                 end
                 STEP: begin
@@ -77,18 +87,11 @@ module soutra_cal #(
                     step  <= 1'b0;
                 end
                 HOLD: begin
-                    // The comparator gets two periods, since its slowest decision takes more than one.
-                    if (count == 4'(HOLD_CYCLES - 1)) begin
+                    if (last)
                         state <= SYNC;
-                        count <= '0;
-                    end else begin
-                        count <= count + 4'd1;
-                    end
                 end
                 SYNC: begin
-                    // Two cycles pass so the decision taken at the end of HOLD clears both flops.
-                    if (count == 4'd1) begin
-                        count <= '0;
+                    if (last) begin
                         if (cmp_sync)
                             code <= (code & ~trial) | (trial >> 1);
                         else
@@ -102,8 +105,6 @@ module soutra_cal #(
                             state <= PRECHARGE;
                             pre   <= 1'b1;
                         end
-                    end else begin
-                        count <= count + 4'd1;
                     end
                 end
                 default: begin
