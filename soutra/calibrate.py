@@ -58,7 +58,7 @@ def fill(template, values):
 
 
 def run_ngspice(folder, name, deck):
-    """Run one deck in the bench folder; returns its CPU seconds and its draw."""
+    """Run one deck in the bench folder; returns its CPU seconds and records its draw in DRAWS."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
