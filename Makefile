@@ -1,12 +1,14 @@
 # Soutra build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 COSIM := build/cosim
 RTL := rtl/soutra_cal.sv rtl/soutra_cal_cosim.sv
+LAYOUT := build/layout/integrator.gds
 
-.PHONY: all setup cosim test calibrate signoff clean
+.PHONY: all setup cosim layout test calibrate signoff crossings mismatch clean
 
-all: cosim
+all: cosim layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -21,6 +23,13 @@ $(COSIM)/soutra_cal_cosim.so: $(RTL)
 	test -f $(COSIM)/.so || (cat $(COSIM)/vlnggen.log; echo "vlnggen made no library"; exit 1)
 	mv $(COSIM)/.so $@
 
+# Integrator layout; klayout.db is in the EDA Python that PYTHON_EXE names
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/integrator.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/integrator.py $@
+
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
@@ -29,6 +38,19 @@ calibrate: setup cosim
 
 signoff: setup cosim
 	signoff run signoff/soutra.toml
+
+# Calibrate at the crossings that the locked corners leave out, outside CI
+CROSSINGS := ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_low
+crossings: setup cosim
+	signoff sim benches/crossings.toml calibrate --corner $(CROSSINGS) --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
+
+# Thirty mismatch samples at typical and ten at the worst crossing, outside CI
+WORST_CROSSING ?= ff_cold_high
+mismatch: setup cosim
+	signoff sim signoff/soutra.toml calibrate --corner tt --samples 30 --out build/mismatch/tt
+	signoff sim benches/crossings.toml calibrate --corner $(WORST_CROSSING) --samples 10 --out build/mismatch/$(WORST_CROSSING)
+	cat build/mismatch/tt/spec/table.md build/mismatch/$(WORST_CROSSING)/spec/table.md
 
 clean:
 	rm -rf build

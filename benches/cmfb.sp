@@ -1,34 +1,7 @@
 CMFB loop gain of the filter
 
 .include ip/filter.spice
-
-* filter with the cmfb outputs brought out
-* The integrator's own cmfb is switched off by its vbn pin (vbn feeds nothing else) and stays
-* as node a's drain load. An outside cmfb per ota drives x1..x4, and a1..a4 reach node a.
-.subckt cmfbfilter vdd vss inp inn outp outn vref vtune vcn vcp vbn x1 x2 x3 x4 a1 a2 a3 a4
-xota1 vdd vss inp inn v1p v1n vref vtune vcn vcp vss integrator
-xota2 vdd vss v1p v1n v1p v1n vref vtune vcn vcp vss integrator
-xota3 vdd vss outn outp v1p v1n vref vtune vcn vcp vss integrator
-xota4 vdd vss v1p v1n outp outn vref vtune vcn vcp vss integrator
-xcmfb1 vdd vss v1p v1n vref vbn x1 cmfb
-xcmfb2 vdd vss v1p v1n vref vbn x2 cmfb
-xcmfb3 vdd vss v1p v1n vref vbn x3 cmfb
-xcmfb4 vdd vss outp outn vref vbn x4 cmfb
-va1 a1 xota1.a 0
-va2 a2 xota2.a 0
-va3 a3 xota3.a 0
-va4 a4 xota4.a 0
-
-* node capacitors and wire loads as in the filter
-xc1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
-cw1p v1p vss 10f
-cw1n v1n vss 10f
-cw2p outp vss 10f
-cw2n outn vss 10f
-.ends
+.include ip/cmfb.spice
 
 * one filter with its own bias, dac at code 16, source, reference and load
 .subckt bench vdd vss x1 x2 x3 x4 a1 a2 a3 a4
@@ -55,7 +28,22 @@ vip inps vss 0.9
 vin inns vss 0.9
 rip inps inp 50
 rin inns inn 50
-xfilter vdd vss inp inn outp outn vref vtune vcn vcp vbn x1 x2 x3 x4 a1 a2 a3 a4 cmfbfilter
+
+* filter with the cmfb outputs brought out
+* The filter's vbn pin feeds nothing but the integrators' own cmfb amplifiers, so tying it to vss
+* switches them off and leaves them as node a's drain load. An outside cmfb per ota drives
+* x1..x4 from the filter's own nodes, and a1..a4 reach each ota's node a.
+xfilter vdd vss inp inn outp outn vref vtune vcn vcp vss filter
+xcmfb1 vdd vss xfilter.v1p xfilter.v1n vref vbn x1 cmfb
+xcmfb2 vdd vss xfilter.v1p xfilter.v1n vref vbn x2 cmfb
+xcmfb3 vdd vss xfilter.v1p xfilter.v1n vref vbn x3 cmfb
+xcmfb4 vdd vss outp outn vref vbn x4 cmfb
+va1 a1 xfilter.xota1.a 0
+va2 a2 xfilter.xota2.a 0
+va3 a3 xfilter.xota3.a 0
+va4 a4 xfilter.xota4.a 0
+
+* ADC sampler load
 cloadp outp vss 0.3p
 cloadn outn vss 0.3p
 .ends

@@ -1,6 +1,6 @@
 Replica ramp against the filter
 .include ip/filter.spice
-* The window opens twelve periods after cal_en, as in the logic, so vtune has settled.
+* The window opens fifteen periods after cal_en, as in the logic, so vtune and the ladder have settled.
 .param tclk=20n edge=0.2n tpre=250n
 .param tstep={tpre+3*tclk}
 .csparam vddc={vdd}
@@ -41,18 +41,18 @@ vpre pre0 0 pwl(0 0 {tpre} 0 {tpre+edge} {vdd} {tstep} {vdd} {tstep+edge} 0)
 rpre pre0 pre 100
 vstep step0 0 pwl(0 0 {tstep} 0 {tstep+edge} {vdd} {tstep+tclk} {vdd} {tstep+tclk+edge} 0)
 rstep step0 step 100
-vchop chop0 0 pwl(0 0 {tstep+tclk/2} 0 {tstep+tclk/2+edge} {vdd} {tstep+tclk} {vdd} {tstep+tclk+edge} 0)
+vchop chop0 0 pwl(0 0 {tstep+tclk/2} 0 {tstep+tclk/2+edge} {vdd} {tstep+1.5*tclk} {vdd} {tstep+1.5*tclk+edge} 0)
 rchop chop0 chop 100
 
 * replica on its own line, as in the top level
-xladder vdd 0 vref vbn vbp cal_en vsp vsn vpp vpn ladder
-xrep vdd 0 vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn replica
-xcmp vdd 0 outp outn vbn cal_en cmp comparator
+xladder vdd 0 vref vbn cal_en vsp vsn vpp vpn ladder
+xrep vdd 0 vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn cmpp cmpn replica
+xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
 
 * second replica on the filter's own line, which the trim compares against
-xladder2 vdd 0 vref vbn vbp cal_en vsp2 vsn2 vpp2 vpn2 ladder
-xrep2 vdd 0 vtune vcn vcp vbn vref vsp2 vsn2 vpp2 vpn2 pre step chop cal_en outp2 outn2 replica
-xcmp2 vdd 0 outp2 outn2 vbn cal_en cmp2 comparator
+xladder2 vdd 0 vref vbn cal_en vsp2 vsn2 vpp2 vpn2 ladder
+xrep2 vdd 0 vtune vcn vcp vbn vref vsp2 vsn2 vpp2 vpn2 pre step chop cal_en outp2 outn2 cmpp2 cmpn2 replica
+xcmp2 vdd 0 cmpp2 cmpn2 vbn cal_en cmp2 comparator
 
 .control
 * sweep vectors live in the constant plot, so they outlast each analysis
@@ -90,10 +90,10 @@ let tap2 = v(vpp2) - v(vpn2)
 let ramp2 = v(outn2) - v(outp2)
 meas tran thr find tap at=309.8n
 meas tran start find ramp at=309.8n
-meas tran stop find ramp at=334n
+meas tran stop find ramp at=330.1n
 meas tran thr2 find tap2 at=309.8n
 meas tran start2 find ramp2 at=309.8n
-meas tran stop2 find ramp2 at=334n
+meas tran stop2 find ramp2 at=330.1n
 let ramp_err_pct = (start - stop - thr)/thr*100
 let ramp_vtune_err_pct = (start2 - stop2 - thr2)/thr2*100
 let trim_err_pct = ramp_vtune_err_pct - ac1.fc_err_pct
@@ -149,7 +149,7 @@ while trial < 2
   let ramp2 = v(outn2) - v(outp2)
   meas tran sthr find tap2 at=309.8n
   meas tran sstart find ramp2 at=309.8n
-  meas tran sstop find ramp2 at=334n
+  meas tran sstop find ramp2 at=330.1n
   let errs[trial] = (sstart - sstop - sthr)/sthr*100
   let trial = trial + 1
 end

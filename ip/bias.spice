@@ -27,7 +27,8 @@ xmn_cnoff vcn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * PMOS cascode gate
 xmn_cp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_cpdiode vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+* The narrow diode puts vcp low enough that the PMOS loads under the cascodes leave triode.
+xmp_cpdiode vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.35 l=1 ad=0.392 as=0.392 pd=3.28 ps=3.28
 xmp_cpoff vcp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

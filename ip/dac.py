@@ -5,190 +5,208 @@
 from pathlib import Path
 
 # array and loop sizes
-B = 57          # base cells of the vtune array
-WK = 1.40       # fixed sink source width at vbp
-NDIV = 10       # divider units, one on top
+BASE_CELLS = 57                 # base cells of the vtune array
+SINK_SOURCE_WIDTH = 1.40        # fixed sink source width at vbp
+DIVIDER_UNITS = 10              # divider units, one on top
 # Units are 2.4/2, four times the area of 1.2/1, because the two arrays'
 # mismatch lands directly in the cutoff.
-UF = 4          # fingers of 0.6 um per unit cell
-UL = 2          # unit cell length
-KF = 1          # cascode fingers of 0.6 um per unit
-KL = 0.5        # cascode length
-VC = "vcd"      # array cascode gate
-DW = 0.75       # array cascode diode width
-DL = 1          # array cascode diode length
-M = 0.45        # extra cells on the loop diode, centres the target code
-KL2 = 4         # sink mirror length
-CG = "vcl"      # generator cascode gate
-Q = 1           # quarter-scale loop copies
-SEG = 1         # quarter-unit steps above code 15
-SUW = 1         # start-up kick width
+UNIT_FINGERS = 4                # fingers of 0.6 um per unit cell
+UNIT_LENGTH = 2                 # unit cell length
+CASCODE_FINGERS = 1             # cascode fingers of 0.6 um per unit
+CASCODE_LENGTH = 0.5
+CASCODE_GATE = "vcd"            # array cascode gate
+CASCODE_DIODE_WIDTH = 0.75
+CASCODE_DIODE_LENGTH = 1
+LOOP_DIODE_EXTRA = 0.45         # extra cells on the loop diode, centres the target code
+SINK_MIRROR_LENGTH = 4
+GENERATOR_CASCODE_GATE = "vcl"
+QUARTER_SCALE_LOOP = True       # quarter-scale loop copies
+UPPER_STEPS = 1                 # quarter-unit steps above code 15
+KICK_WIDTH = 1                  # start-up kick width
 
-def pmos(name, d, g, s, w, l, nf, lvt=False):
-    m = 'sky130_fd_pr__pfet_01v8_lvt' if lvt else 'sky130_fd_pr__pfet_01v8'
-    a = round(w * 0.29, 3)
-    p = round(2 * (w + 0.29 * nf), 2)
-    return f'{name} {d} {g} {s} vdd {m} w={w:g} l={l:g} nf={nf} ad={a:g} as={a:g} pd={p:g} ps={p:g}'
 
-def nmos(name, d, g, s, w, l, nf, lvt=False, b='vss'):
-    m = 'sky130_fd_pr__nfet_01v8_lvt' if lvt else 'sky130_fd_pr__nfet_01v8'
-    a = round(w * 0.29, 3)
-    p = round(2 * (w + 0.29 * nf), 2)
-    return f'{name} {d} {g} {s} {b} {m} w={w:g} l={l:g} nf={nf} ad={a:g} as={a:g} pd={p:g} ps={p:g}'
+def pmos(name, drain, gate, source, w, l, nf, lvt=False):
+    model = 'sky130_fd_pr__pfet_01v8_lvt' if lvt else 'sky130_fd_pr__pfet_01v8'
+    area = round(w * 0.29, 3)
+    perimeter = round(2 * (w + 0.29 * nf), 2)
+    return (f'{name} {drain} {gate} {source} vdd {model} w={w:g} l={l:g} nf={nf} '
+            f'ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}')
 
-def cells(n, f=1):
-    return round(0.6 * n * f, 2)
 
-def parts(units):
-    # whole units as fingers at UL, one fraction as a single finger at a longer L
+def nmos(name, drain, gate, source, w, l, nf, lvt=False, bulk='vss'):
+    model = 'sky130_fd_pr__nfet_01v8_lvt' if lvt else 'sky130_fd_pr__nfet_01v8'
+    area = round(w * 0.29, 3)
+    perimeter = round(2 * (w + 0.29 * nf), 2)
+    return (f'{name} {drain} {gate} {source} {bulk} {model} w={w:g} l={l:g} nf={nf} '
+            f'ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}')
+
+
+def finger_width(count, fingers=1):
+    return round(0.6 * count * fingers, 2)
+
+
+def unit_parts(units):
+    # whole units as fingers at the unit length, one fraction as a single finger at a longer length
     whole = int(units)
-    frac = units - whole
-    out = []
+    fraction = units - whole
+    parts = []
     if whole:
-        out.append((whole * UF, UL))
-    if frac > 1e-9:
-        out.append((1, UL / (UF * frac)))
-    return out
+        parts.append((whole * UNIT_FINGERS, UNIT_LENGTH))
+    if fraction > 1e-9:
+        parts.append((1, UNIT_LENGTH / (UNIT_FINGERS * fraction)))
+    return parts
 
-L = []
-L.append('* Tuning DAC, typed out by ip/dac.py')
-L.append('.subckt dac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner')
-L.append('')
-L.append('* bit and power-down drivers')
-for i in range(5):
-    L.append(pmos(f'xmip{i}', f'db{i}', f'd{i}', 'vdd', 1, 0.15, 1))
-    L.append(nmos(f'xmin{i}', f'db{i}', f'd{i}', 'vss', 0.5, 0.15, 1))
-L.append(pmos('xmipd', 'pdb', 'pd', 'vdd', 1, 0.15, 1))
-L.append(nmos('xmind', 'pdb', 'pd', 'vss', 0.5, 0.15, 1))
-L.append('')
-L.append('* gm reference divider, vref to 0.9 vref')
-L.append('* The loop below holds a current that gives a fixed gm, not a fixed current, because a fixed')
-L.append('* current gives far more gm when cold. Only the divider ratio and the reference current set it.')
-L.append(f'xrd0 vref gl vss sky130_fd_pr__res_high_po w=0.35 l=40')
-prev = 'gl'
-for i in range(1, NDIV):
-    nxt = 'vss' if i == NDIV - 1 else f'rd{i}'
-    L.append(f'xrd{i} {prev} {nxt} vss sky130_fd_pr__res_high_po w=0.35 l=40')
-    prev = nxt
-L.append('')
-L.append('* fixed sink from the reference current')
-L.append(pmos('xmks', 'kc', 'vbp', 'vdd', WK, 1, 1))
-L.append(pmos('xmksk', 'ks', 'vcp', 'kc', 4, 1, 1, True))
-L.append(nmos('xmkd', 'ks', 'ks', 'vss', 2, KL2, 1))
-L.append(nmos('xmkm', 'vp', 'ks', 'vss', 6, KL2, 3))
-L.append('')
-if CG == 'vcl':
-    L.append('* local copy of vcn for the generator cascodes')
-    L.append('* It keeps the generator input drains at the ota\'s, so the input devices stay out of triode at ss_hot.')
-    L.append(pmos('xmvc', 'vcl', 'vbp', 'vdd', 8, 1, 1))
-    L.append(nmos('xmvcd', 'vcl', 'vcl', 'cnl', 2, 1, 1))
-    L.append(nmos('xmvct', 'cnl', 'vcl', 'vss', 0.6, 1, 1))
-    L.append(nmos('xmvcp', 'vcl', 'pd', 'vss', 1, 0.15, 1))
-L.append('')
-n16 = B + 16
-nl = n16 // 2 if Q else n16
-if VC == 'vcd':
-    L.append('* array cascode gate, above vcp')
-    L.append('* vcp leaves the cascodes out of saturation at ss_hot and code 31, so the arrays get their own.')
-    L.append(nmos('xmcs', 'vcd', 'ks', 'vss', 2, KL2, 1))
-    L.append(pmos('xmcd', 'vcd', 'vcd', 'vdd', DW, DL, 1, True))
-    L.append('')
-L.append('* loop mirrors, half the code 16 current')
-for k, (f, l) in enumerate(parts(nl + M)):
-    L.append(pmos('xmpd' + ('x' if k else ''), 'cpd', 'vp', 'vdd', round(0.6 * f, 2), l, f))
-L.append(pmos('xmpdk', 'vp', VC, 'cpd', round(0.6*(nl+M)*KF,2), KL, int((nl+M)*KF), True))
-L.append(pmos('xmpr', 'cpr', 'vp', 'vdd', cells(nl,UF), UL, nl*UF))
-L.append(pmos('xmprk', 'vtref', VC, 'cpr', round(0.6*nl*KF,2), KL, int(nl*KF), True))
-L.append('')
-L.append('* quarter-scale generator at vref')
-if Q:
-    L.append(nmos('xmgcf', 'vtref', CG, 'gdf', 6, 0.25, 2, True))
-    L.append(nmos('xmgf', 'gdf', 'vref', 'gsf', 4, 0.5, 1))
-    L.append(nmos('xmgtf', 'gsf', 'vtref', 'vss', 1.5, 0.5, 1))
+
+lines = []
+lines.append('* Tuning DAC, typed out by ip/dac.py')
+lines.append('.subckt dac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner')
+lines.append('')
+lines.append('* bit and power-down drivers')
+for bit in range(5):
+    lines.append(pmos(f'xmip{bit}', f'db{bit}', f'd{bit}', 'vdd', 1, 0.15, 1))
+    lines.append(nmos(f'xmin{bit}', f'db{bit}', f'd{bit}', 'vss', 0.5, 0.15, 1))
+lines.append(pmos('xmipd', 'pdb', 'pd', 'vdd', 1, 0.15, 1))
+lines.append(nmos('xmind', 'pdb', 'pd', 'vss', 0.5, 0.15, 1))
+lines.append('')
+lines.append('* gm reference divider, vref to 0.9 vref')
+lines.append('* The loop below holds a current that gives a fixed gm, not a fixed current, because a fixed')
+lines.append('* current gives far more gm when cold. Only the divider ratio and the reference current set it.')
+lines.append('xrd0 vref gl vss sky130_fd_pr__res_high_po w=0.35 l=40')
+upper = 'gl'
+for unit in range(1, DIVIDER_UNITS):
+    lower = 'vss' if unit == DIVIDER_UNITS - 1 else f'rd{unit}'
+    lines.append(f'xrd{unit} {upper} {lower} vss sky130_fd_pr__res_high_po w=0.35 l=40')
+    upper = lower
+lines.append('')
+lines.append('* fixed sink from the reference current')
+lines.append(pmos('xmks', 'kc', 'vbp', 'vdd', SINK_SOURCE_WIDTH, 1, 1))
+lines.append(pmos('xmksk', 'ks', 'vcp', 'kc', 4, 1, 1, True))
+lines.append(nmos('xmkd', 'ks', 'ks', 'vss', 2, SINK_MIRROR_LENGTH, 1))
+lines.append(nmos('xmkm', 'vp', 'ks', 'vss', 6, SINK_MIRROR_LENGTH, 3))
+lines.append('')
+if GENERATOR_CASCODE_GATE == 'vcl':
+    lines.append('* local copy of vcn for the generator cascodes')
+    lines.append('* It keeps the generator input drains at the ota\'s, so the input devices stay out of triode at ss_hot.')
+    lines.append(pmos('xmvc', 'vcl', 'vbp', 'vdd', 8, 1, 1))
+    lines.append(nmos('xmvcd', 'vcl', 'vcl', 'cnl', 2, 1, 1))
+    lines.append(nmos('xmvct', 'cnl', 'vcl', 'vss', 0.6, 1, 1))
+    lines.append(nmos('xmvcp', 'vcl', 'pd', 'vss', 1, 0.15, 1))
+lines.append('')
+code16_cells = BASE_CELLS + 16
+loop_cells = code16_cells // 2 if QUARTER_SCALE_LOOP else code16_cells
+if CASCODE_GATE == 'vcd':
+    lines.append('* array cascode gate, above vcp')
+    lines.append('* vcp leaves the cascodes out of saturation at ss_hot and code 31, so the arrays get their own.')
+    lines.append(nmos('xmcs', 'vcd', 'ks', 'vss', 2, SINK_MIRROR_LENGTH, 1))
+    lines.append(pmos('xmcd', 'vcd', 'vcd', 'vdd', CASCODE_DIODE_WIDTH, CASCODE_DIODE_LENGTH, 1, True))
+    lines.append('')
+lines.append('* loop mirrors, half the code 16 current')
+diode_cells = loop_cells + LOOP_DIODE_EXTRA
+for part, (fingers, length) in enumerate(unit_parts(diode_cells)):
+    lines.append(pmos('xmpd' + ('x' if part else ''), 'cpd', 'vp', 'vdd', round(0.6 * fingers, 2), length, fingers))
+lines.append(pmos('xmpdk', 'vp', CASCODE_GATE, 'cpd', round(0.6 * diode_cells * CASCODE_FINGERS, 2), CASCODE_LENGTH,
+                  int(diode_cells * CASCODE_FINGERS), True))
+lines.append(pmos('xmpr', 'cpr', 'vp', 'vdd', finger_width(loop_cells, UNIT_FINGERS), UNIT_LENGTH, loop_cells * UNIT_FINGERS))
+lines.append(pmos('xmprk', 'vtref', CASCODE_GATE, 'cpr', round(0.6 * loop_cells * CASCODE_FINGERS, 2), CASCODE_LENGTH,
+                  int(loop_cells * CASCODE_FINGERS), True))
+lines.append('')
+lines.append('* quarter-scale generator at vref')
+if QUARTER_SCALE_LOOP:
+    lines.append(nmos('xmgcf', 'vtref', GENERATOR_CASCODE_GATE, 'gdf', 6, 0.25, 2, True))
+    lines.append(nmos('xmgf', 'gdf', 'vref', 'gsf', 4, 0.5, 1))
+    lines.append(nmos('xmgtf', 'gsf', 'vtref', 'vss', 1.5, 0.5, 1))
 else:
-    L.append(nmos('xmgcf', 'vtref', CG, 'gdf', 12, 0.25, 3, True))
-    L.append(nmos('xmgf', 'gdf', 'vref', 'gsf', 8, 0.5, 2))
-    L.append(nmos('xmgtf', 'gsf', 'vtref', 'vss', 3, 0.5, 1))
-L.append('')
-L.append('* copy at 0.9 vref on the same triode gate')
-L.append('* It sinks the fixed current less than the generator above, so gm is about that current over 90 mV.')
-if Q:
-    L.append(nmos('xmgcl', 'vp', CG, 'gdl', 6, 0.25, 2, True))
-    L.append(nmos('xmgl', 'gdl', 'gl', 'gsl', 4, 0.5, 1))
-    L.append(nmos('xmgtl', 'gsl', 'vtref', 'vss', 1.5, 0.5, 1))
+    lines.append(nmos('xmgcf', 'vtref', GENERATOR_CASCODE_GATE, 'gdf', 12, 0.25, 3, True))
+    lines.append(nmos('xmgf', 'gdf', 'vref', 'gsf', 8, 0.5, 2))
+    lines.append(nmos('xmgtf', 'gsf', 'vtref', 'vss', 3, 0.5, 1))
+lines.append('')
+lines.append('* copy at 0.9 vref on the same triode gate')
+lines.append('* It sinks the fixed current less than the generator above, so gm is about that current over 90 mV.')
+if QUARTER_SCALE_LOOP:
+    lines.append(nmos('xmgcl', 'vp', GENERATOR_CASCODE_GATE, 'gdl', 6, 0.25, 2, True))
+    lines.append(nmos('xmgl', 'gdl', 'gl', 'gsl', 4, 0.5, 1))
+    lines.append(nmos('xmgtl', 'gsl', 'vtref', 'vss', 1.5, 0.5, 1))
 else:
-    L.append(nmos('xmgcl', 'vp', CG, 'gdl', 12, 0.25, 3, True))
-    L.append(nmos('xmgl', 'gdl', 'gl', 'gsl', 8, 0.5, 2))
-    L.append(nmos('xmgtl', 'gsl', 'vtref', 'vss', 3, 0.5, 1))
-L.append('')
-L.append('* start-up kick until the reference generator conducts')
-L.append('* vp and vcd carry every array gate, so the sink alone would take about 1 us to pull them down.')
-L.append(pmos('xmsp', 'sk', 'pd', 'sx', 0.42, 1, 1))
-L.append(pmos('xmsq', 'sx', 'vss', 'vdd', 0.42, 6, 1))
-L.append(nmos('xmsn', 'sk', 'vtref', 'vss', 2, 0.5, 1))
-L.append(nmos('xmsd', 'sk', 'pd', 'vss', 1, 0.15, 1))
-L.append(nmos('xmsu', 'vp', 'sk', 'vss', SUW, 0.5, 1))
-L.append(nmos('xmsv', 'vcd', 'sk', 'vss', SUW, 0.5, 1))
-L.append('')
-L.append('* loop off in power-down')
-L.append(pmos('xmpup', 'vp', 'pdb', 'vdd', 1, 0.15, 1))
-L.append(nmos('xmpdf', 'vtref', 'pd', 'vss', 1, 0.15, 1))
-L.append('')
+    lines.append(nmos('xmgcl', 'vp', GENERATOR_CASCODE_GATE, 'gdl', 12, 0.25, 3, True))
+    lines.append(nmos('xmgl', 'gdl', 'gl', 'gsl', 8, 0.5, 2))
+    lines.append(nmos('xmgtl', 'gsl', 'vtref', 'vss', 3, 0.5, 1))
+lines.append('')
+lines.append('* start-up kick until the reference generator conducts')
+lines.append('* vp and vcd carry every array gate, so the sink alone would take about 1 us to pull them down.')
+lines.append(pmos('xmsp', 'sk', 'pd', 'sx', 0.42, 1, 1))
+lines.append(pmos('xmsq', 'sx', 'vss', 'vdd', 0.42, 6, 1))
+lines.append(nmos('xmsn', 'sk', 'vtref', 'vss', 2, 0.5, 1))
+lines.append(nmos('xmsd', 'sk', 'pd', 'vss', 1, 0.15, 1))
+lines.append(nmos('xmsu', 'vp', 'sk', 'vss', KICK_WIDTH, 0.5, 1))
+lines.append(nmos('xmsv', 'vcd', 'sk', 'vss', KICK_WIDTH, 0.5, 1))
+lines.append('')
+lines.append('* loop off in power-down')
+lines.append(pmos('xmpup', 'vp', 'pdb', 'vdd', 1, 0.15, 1))
+lines.append(nmos('xmpdf', 'vtref', 'pd', 'vss', 1, 0.15, 1))
+lines.append('')
 
-def cell(tag, name, c, s, units):
-    p = parts(units)
-    for k, (f, l) in enumerate(p):
-        suffix = '' if k == 0 else 'f'
-        L.append(pmos(f'xmu{name}{suffix}', c, 'vp', 'vdd', round(0.6 * f, 2), l, f))
-    kf = max(1, int(round(units * KF)))
-    L.append(pmos(f'xmk{name}', s, VC, c, round(0.6 * kf, 2), KL, kf, True))
 
-def array(tag, out, base, half):
-    L.append(f'* {out} array, base and binary cells')
-    L.append(pmos(f'xmb{tag}', f'cb{tag}', 'vp', 'vdd', cells(base,UF), UL, base*UF))
-    L.append(pmos(f'xmbk{tag}', out, VC, f'cb{tag}', round(0.6*base*KF,2), KL, int(base*KF), True))
+def current_cell(name, drain, output, units, unit_gate):
+    for part, (fingers, length) in enumerate(unit_parts(units)):
+        suffix = '' if part == 0 else 'f'
+        lines.append(pmos(f'xmu{name}{suffix}', drain, unit_gate, 'vdd', round(0.6 * fingers, 2), length, fingers))
+    cascode_fingers = max(1, int(round(units * CASCODE_FINGERS)))
+    lines.append(pmos(f'xmk{name}', output, CASCODE_GATE, drain, round(0.6 * cascode_fingers, 2), CASCODE_LENGTH,
+                      cascode_fingers, True))
+
+
+def array(side, output, base, half, unit_gate):
+    lines.append(f'* {output} array, base and binary cells')
+    lines.append(pmos(f'xmb{side}', f'cb{side}', unit_gate, 'vdd', finger_width(base, UNIT_FINGERS), UNIT_LENGTH,
+                      base * UNIT_FINGERS))
+    lines.append(pmos(f'xmbk{side}', output, CASCODE_GATE, f'cb{side}', round(0.6 * base * CASCODE_FINGERS, 2),
+                      CASCODE_LENGTH, int(base * CASCODE_FINGERS), True))
     if half:
-        L.append('* base less half an lsb')
-        cell(tag, f'h{tag}', f'ch{tag}', out, 0.5)
-    for i in range(5):
-        u = 2 ** i
-        if SEG and i == 4:
-            u += 0.25 * SEG
+        lines.append('* base less half an lsb')
+        current_cell(f'h{side}', f'ch{side}', output, 0.5, unit_gate)
+    for bit in range(5):
+        units = 2 ** bit
+        if UPPER_STEPS and bit == 4:
+            units += 0.25 * UPPER_STEPS
             if half:
-                u -= 0.125 * SEG
-        cell(tag, f'{tag}{i}', f'c{tag}{i}', f's{tag}{i}', u)
-        L.append(pmos(f'xmso{tag}{i}', out, f'db{i}', f's{tag}{i}', 1, 0.35, 1, True))
-        L.append(pmos(f'xmsd{tag}{i}', 'vss', f'd{i}', f's{tag}{i}', 1, 0.35, 1, True))
-    if SEG:
-        L.append(f'* upper half steps, on when d4 and the bit are both high')
-        L.append('* A quarter unit per lsb above code 15 keeps every step near 2 to 3% of gm.')
-        for i in range(4):
-            cell(tag, f'e{tag}{i}', f'ce{tag}{i}', f'se{tag}{i}', 0.25 * SEG * 2 ** i)
-            L.append(pmos(f'xmsoe{tag}{i}', f'te{tag}{i}', f'db{i}', f'se{tag}{i}', 1, 0.35, 1, True))
-            L.append(pmos(f'xmsoo{tag}{i}', out, 'db4', f'te{tag}{i}', 1, 0.35, 1, True))
-            L.append(pmos(f'xmsde{tag}{i}', 'vss', f'd{i}', f'se{tag}{i}', 1, 0.35, 1, True))
-            L.append(pmos(f'xmsdd{tag}{i}', 'vss', 'd4', f'se{tag}{i}', 1, 0.35, 1, True))
-    L.append('')
+                units -= 0.125 * UPPER_STEPS
+        current_cell(f'{side}{bit}', f'c{side}{bit}', f's{side}{bit}', units, unit_gate)
+        lines.append(pmos(f'xmso{side}{bit}', output, f'db{bit}', f's{side}{bit}', 1, 0.35, 1, True))
+        lines.append(pmos(f'xmsd{side}{bit}', 'vss', f'd{bit}', f's{side}{bit}', 1, 0.35, 1, True))
+    if UPPER_STEPS:
+        lines.append('* upper half steps, on when d4 and the bit are both high')
+        lines.append('* A quarter unit per lsb above code 15 keeps every step near 2 to 3% of gm.')
+        for bit in range(4):
+            current_cell(f'e{side}{bit}', f'ce{side}{bit}', f'se{side}{bit}', 0.25 * UPPER_STEPS * 2 ** bit,
+                         unit_gate)
+            lines.append(pmos(f'xmsoe{side}{bit}', f'te{side}{bit}', f'db{bit}', f'se{side}{bit}', 1, 0.35, 1, True))
+            lines.append(pmos(f'xmsoo{side}{bit}', output, 'db4', f'te{side}{bit}', 1, 0.35, 1, True))
+            lines.append(pmos(f'xmsde{side}{bit}', 'vss', f'd{bit}', f'se{side}{bit}', 1, 0.35, 1, True))
+            lines.append(pmos(f'xmsdd{side}{bit}', 'vss', 'd4', f'se{side}{bit}', 1, 0.35, 1, True))
+    lines.append('')
 
-def generator(tag, out):
-    L.append(f'* {out} generator, half-scale ota half')
-    L.append('* Input and triode are series-parallel copies of the w=8 and w=3 devices, four')
-    L.append('* times their area: the two generators\' threshold mismatch lands directly in the cutoff.')
-    L.append(nmos(f'xmgc{tag}', out, CG, f'gd{tag}', 12, 0.25, 3, True))
-    L.append(nmos(f'xmg{tag}', f'gd{tag}', 'vref', f'gi{tag}', 16, 0.5, 4))
-    L.append(nmos(f'xmgi{tag}', f'gi{tag}', 'vref', f'gs{tag}', 16, 0.5, 4))
-    for k in range(2):
-        L.append(nmos(f'xmgt{tag}{k}', f'gs{tag}', out, f'gm{tag}{k}', 3, 0.5, 1))
-        L.append(nmos(f'xmgu{tag}{k}', f'gm{tag}{k}', out, 'vss', 3, 0.5, 1))
-    L.append(nmos(f'xmpd{tag}', out, 'pd', 'vss', 1, 0.15, 1))
-    L.append('')
 
-array('t', 'vtune', B, False)
+def generator(side, output):
+    lines.append(f'* {output} generator, half-scale ota half')
+    lines.append('* Input and triode are series-parallel copies of the w=8 and w=3 devices, four')
+    lines.append('* times their area: the two generators\' threshold mismatch lands directly in the cutoff.')
+    lines.append(nmos(f'xmgc{side}', output, GENERATOR_CASCODE_GATE, f'gd{side}', 12, 0.25, 3, True))
+    lines.append(nmos(f'xmg{side}', f'gd{side}', 'vref', f'gi{side}', 16, 0.5, 4))
+    lines.append(nmos(f'xmgi{side}', f'gi{side}', 'vref', f'gs{side}', 16, 0.5, 4))
+    for half in range(2):
+        lines.append(nmos(f'xmgt{side}{half}', f'gs{side}', output, f'gm{side}{half}', 3, 0.5, 1))
+        lines.append(nmos(f'xmgu{side}{half}', f'gm{side}{half}', output, 'vss', 3, 0.5, 1))
+    lines.append(nmos(f'xmpd{side}', output, 'pd', 'vss', 1, 0.15, 1))
+    lines.append('')
+
+
+array('t', 'vtune', BASE_CELLS, False, 'vp')
 generator('t', 'vtune')
-array('r', 'vtuner', B - 1, True)
+array('r', 'vtuner', BASE_CELLS - 1, True, 'vp')
 generator('r', 'vtuner')
-L.append('* wire loads (estimated, remove when drawn)')
-L.append('cwvp vp vss 20f')
-L.append('cwvt vtref vss 5f')
-L.append('.ends')
-Path(__file__).with_name('dac.spice').write_text('\n'.join(L) + '\n')
+
+lines.append('* wire loads (estimated, remove when drawn)')
+lines.append('cwvp vp vss 20f')
+lines.append('cwvt vtref vss 5f')
+lines.append('.ends')
+Path(__file__).with_name('dac.spice').write_text('\n'.join(lines) + '\n')

@@ -1,4 +1,6 @@
 * Gm-C integrator
+.include cmfb.spice
+
 .subckt integrator vdd vss inp inn outp outn vref vtune vcn vcp vbn
 
 * input halves, triode degenerated
@@ -36,30 +38,15 @@ xmdk a vcp qa vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=
 * common-mode feedback into node a
 xcmfb vdd vss outp outn vref vbn a cmfb
 
-* wire loads (estimated, remove when drawn)
-cwa a vss 5f
-
-* integrating capacitors
-xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-.ends
-
-* common-mode feedback amplifier
-.subckt cmfb vdd vss outp outn vref vbn a
-
-* tails, one reference unit each
-xmtp tp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtn tn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* difference pairs, reference side pulls node a
-* Rising outputs steer tail current away from node a, so the loads source less.
-xmop m outp tp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xmrp a vref tp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xmon m outn tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xmrn a vref tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-
-* output side mirrored into node a
-* The mirror cancels the balanced tail current, so only the error trims node a.
-xmm m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma a m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* integrating capacitors, four unit plates a side
+* Every capacitor that must track the replica's is built from this 4.5 um unit, so the
+* MIM corner and its edge term move them all by the same fraction.
+xcp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcp4 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcn4 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 .ends

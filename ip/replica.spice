@@ -4,15 +4,41 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends replica_inv
 
+.subckt replica_nand vdd vss a b y
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmna y a x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb x b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends replica_nand
+
 * common-mode feedback amplifier, capacitive sensing
 * The outputs swing 200 mV either side of vref, beyond the linear range of a
 * difference-pair sensor, so the common mode is sensed on capacitors instead.
 * The sense node is reset to vref while the window is closed, with the outputs
 * held on the threshold taps, and the loop holds that common mode through it.
 .subckt replica_cmfb vdd vss outp outn vref vbn a rst rstb
-xcsp outp cm sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcsn outn cm sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcsp1 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsp2 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsp3 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsn1 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsn2 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsn3 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xrs vdd vss cm vref rst rstb replica_tg
+
+* sense node load, ten unit plates
+* The load takes the sense ratio from 0.79 to 0.34, which puts the crossover well below
+* the node a and cascode poles. A smaller tail or pair would lower it too, but would also
+* change the pair's balanced output current, and with it node a, the precharge and the ramp.
+xcload1 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload2 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload3 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload4 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload5 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload6 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload7 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload8 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload9 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload10 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * pair and mirror into node a, four reference units
 xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
@@ -34,7 +60,7 @@ xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.7
 xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=7.02 ps=7.02
 .ends replica_tgs
 
-.subckt replica vdd vss vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn
+.subckt replica vdd vss vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn cmpp cmpn
 
 * control decode
 xi_en vdd vss cal_en cal_enb replica_inv
@@ -86,8 +112,10 @@ xmca oa vcnr da vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48
 xmcb ob vcnr db vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
 
 * pmos loads from node a, cascoded
-xmla la nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-xmlb lb nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+* Four times the integrator's half-scale area at the same W/L: a load's offset moves the
+* common mode through the window, and the replica's gm follows the common mode.
+xmla la nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+xmlb lb nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 xmka oa vcpr qa vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 xmkb ob vcpr qb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 
@@ -117,7 +145,7 @@ xmrtb srb vtuner mrb vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 
 xmrtb2 mrb vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsd dr vdd drs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrc nodea vcnr drs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
-xmd ld nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xmd ld nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 xsl qd vss ld vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdk nodea vcpr qd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 
@@ -139,18 +167,51 @@ xt_preap vdd vss vpn oa pre preb replica_tg
 xt_prebn vdd vss vpp ob pre preb replica_tg
 
 * replica capacitors
-* The ota outputs stay on their own capacitor through the window, so their
-* junctions and the sense capacitors are part of c_rep. The MIM is trimmed at
-* typical for that. The fixed share of c_rep is already larger than the
-* filter's, so it carries no MOS capacitor.
-xc_mimp outp vss sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
-xc_mimn outn vss sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
+* c_rep is built from the filter's 4.5 um unit plate, and its fixed share (the ota and switch
+* junctions and the MOS capacitor) is the same fraction as the filter's, so the MIM corner and
+* its edge term move the replica and the filter alike. The small plate trims the centre at typical.
+xc_mimp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp4 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp5 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp6 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp7 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp8 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp9 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn4 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn5 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn6 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* Low-Vt gates stay inverted down to the lower threshold tap at ss_cold.
+xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.6 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.6 ad=0.87 as=0.87 pd=7.16 ps=7.16
+
+* comparator sampling
+* The comparator's input gates would be a third of c_rep and follow no MIM corner, so the
+* comparator is reset to vref during pre and joins the capacitors only after the window, for the
+* half period in which chop is still high. The charge sharing scales the difference but keeps
+* its sign. chop and step never switch on the same edge, so the sample gate cannot glitch.
+xi_smp vdd vss chop stepb smpb replica_nand
+xi_smpb vdd vss smpb smp replica_inv
+xt_smpp vdd vss outp cmpp smp smpb replica_tg
+xt_smpn vdd vss outn cmpn smp smpb replica_tg
+xt_cmprp vdd vss vref cmpp pre preb replica_tg
+xt_cmprn vdd vss vref cmpn pre preb replica_tg
 
 * wire loads (estimated, remove when drawn)
-cw1 outp vss 10f
-cw2 outn vss 10f
-cw3 oa vss 5f
-cw4 ob vss 5f
-cw5 nodea vss 3f
+* Half the extracted integrator's, with the capacitor array's wiring on outp and outn.
+cw1 outp vss 20f
+cw2 outn vss 20f
+cw3 oa vss 10f
+cw4 ob vss 10f
+cw5 nodea vss 35f
 
 .ends replica

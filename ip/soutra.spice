@@ -20,9 +20,9 @@ xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
 xfilter vdd vss inp inn outp outn vref vtune vcn vcp vbn filter
 
 * calibration path
-xladder vdd vss vref vbn vbp cal_en_b vsp vsn vpp vpn ladder
-xreplica vdd vss vtuner vcn vcp vbn vref vsp vsn vpp vpn pre_b step_b chop_b cal_en_b rampp rampn replica
-xcomparator vdd vss rampp rampn vbn cal_en_b cmp comparator
+xladder vdd vss vref vbn cal_en_b vsp vsn vpp vpn ladder
+xreplica vdd vss vtuner vcn vcp vbn vref vsp vsn vpp vpn pre_b step_b chop_b cal_en_b rampp rampn cmpp cmpn replica
+xcomparator vdd vss cmpp cmpn vbn cal_en_b cmp comparator
 
 * wire loads (estimated, remove when drawn)
 cwtune vtune vss 50f

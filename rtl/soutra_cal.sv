@@ -19,7 +19,10 @@ module soutra_cal #(
 
     typedef enum logic [2:0] {SETTLE, PRECHARGE, STEP, HOLD, SYNC, FINISHED} state_t;
 
-    logic       reset;
+    localparam int RESET_STAGES = 2;
+
+    logic       reset_request, reset;
+    logic [RESET_STAGES-1:0] reset_sync;
     logic       cmp_meta, cmp_sync;
     state_t     state;
     logic [3:0] count, limit;
@@ -27,7 +30,17 @@ module soutra_cal #(
     logic [4:0] trial;
 
     // pd acts as a reset too
-    assign reset = !rst_n || pd;
+    assign reset_request = !rst_n || pd;
+
+    // assert reset at once, release it through two flops on clk
+    always_ff @(posedge clk or posedge reset_request) begin
+        if (reset_request)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[RESET_STAGES-2:0], 1'b1};
+    end
+
+    assign reset = !reset_sync[RESET_STAGES-1];
 
     // synchronise the comparator
     always_ff @(posedge clk or posedge reset) begin
@@ -43,7 +56,8 @@ module soutra_cal #(
     // last cycle of each counted state
     always_comb begin
         case (state)
-            SETTLE:    limit = 4'(SETTLE_CYCLES - 1);
+            // The bias starts when pd falls, so the synchroniser's cycles count toward the wait.
+            SETTLE:    limit = 4'(SETTLE_CYCLES - RESET_STAGES - 1);
             PRECHARGE: limit = 4'(PRECHARGE_CYCLES - 1);
             // The comparator gets two periods, since its slowest decision takes more than one.
             HOLD:      limit = 4'(HOLD_CYCLES - 1);

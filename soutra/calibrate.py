@@ -29,8 +29,9 @@ HD_PERIODS = 2
 NOISE_BAND = (100e3, 100e6)
 CM_BAND = 100e6
 
-# One input device whose threshold shift shows the mismatch draw of a deck
-DRAW = re.compile(r"@m\.xdut\.xfilter\.xota1\.xmip\.\w+\[delvto\]\s*=\s*(\S+)")
+# The comparator's input device, the last schematic block of the analog top, shows the mismatch draw
+# of a deck; the drawn integrator's devices are renamed by extraction.
+DRAW = re.compile(r"@m\.xdut\.xcomparator\.xm1\.\w+\[delvto\]\s*=\s*(\S+)")
 
 # ngspice lines that void a run
 FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
@@ -72,8 +73,8 @@ def run_ngspice(folder, name, deck):
         raise BenchError(f"ngspice failed on {name}.sp ({reason}); see {log}")
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if not (draw := DRAW.search(text)):
-        raise BenchError(f"{name}.sp printed no threshold shift of xota1.xmip; see {log}")
-    say(f"{name}: ngspice took {seconds:.1f} s of CPU; xota1.xmip threshold shift {float(draw[1]) * 1e3:.4f} mV")
+        raise BenchError(f"{name}.sp printed no threshold shift of the comparator input; see {log}")
+    say(f"{name}: ngspice took {seconds:.1f} s of CPU; comparator input threshold shift {float(draw[1]) * 1e3:.4f} mV")
     DRAWS[name] = float(draw[1])
     return seconds
 
@@ -183,7 +184,7 @@ def main():
     # Every deck must have drawn the same mismatch as the transient.
     if len(set(DRAWS.values())) != 1:
         raise BenchError(f"the decks drew different mismatch: {DRAWS}")
-    figures["xmip_shift_mv"] = DRAWS["tran"] * 1e3
+    figures["comparator_shift_mv"] = DRAWS["tran"] * 1e3
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -41,6 +41,6 @@ coutn outn 0 0.3p
 save v(pinp) v(pinn) v(outp) v(outn)
 tran 0.05n @HD_STOP@ 0 @MAXSTEP@
 wrdata hd.txt v(pinp) v(pinn) v(outp) v(outn)
-print @m.xdut.xfilter.xota1.xmip.msky130_fd_pr__nfet_01v8[delvto]
+print @m.xdut.xcomparator.xm1.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end

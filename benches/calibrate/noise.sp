@@ -42,6 +42,6 @@ coutn outn 0 0.3p
 noise v(outp,outn) vinp dec 50 100k 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
-print @m.xdut.xfilter.xota1.xmip.msky130_fd_pr__nfet_01v8[delvto]
+print @m.xdut.xcomparator.xm1.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end

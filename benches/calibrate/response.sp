@@ -55,6 +55,6 @@ alter vc0 dc = 0
 ac dec 50 100k 1g
 let gain = mag((v(outp) - v(outn)) / (v(pinp) - v(pinn)))
 wrdata ac_mid.txt gain
-print @m.xdut.xfilter.xota1.xmip.msky130_fd_pr__nfet_01v8[delvto]
+print @m.xdut.xcomparator.xm1.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end

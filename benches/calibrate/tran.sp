@@ -45,6 +45,6 @@ aoutdig [dcal dchop dstep dpre ddone dc4 dc3 dc2 dc1 dc0] [cal_en chop step pre 
 save v(pinp) v(pinn) v(outp) v(outn) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply) v(vdd)
 tran 0.05n @STOP@ 0 @MAXSTEP@
 wrdata tran.txt v(pinp) v(pinn) v(outp) v(outn) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply) v(vdd)
-print @m.xdut.xfilter.xota1.xmip.msky130_fd_pr__nfet_01v8[delvto]
+print @m.xdut.xcomparator.xm1.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end

@@ -16,6 +16,8 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **OTA DC gain 43 to 46 dB instead of 56 dB.** The bias leaves the PMOS load about 0.3 V and the input drain 0.36 V, so neither device is far into saturation. With an ideal vcp of vdd - 1.15 V the gain reached only 49.8 dB. This is still open.
 
+**OTA DC gain still short with longer PMOS devices or boosted cascodes.** The PMOS side sets about 90% of the output conductance at every corner, and the present cell gives 38.3 dB at ff_hot. At tt the load has 0.227 V across it against a vdsat of 0.242 V. At 1.7 V the load and its cascode share 0.8 V, and even a saturated lvt load of L 0.5 keeps a gds of 40 to 55 uS. Loads of L 1 and cascodes of L 2, with vcp from a W1.2 diode in the bias cell, gave 56.4, 51.0, 59.7, 57.4 and 45.4 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, but the larger gates on node A and the cascode sources made the v1 loop of the `cmfb` deck unstable at tt. A one-transistor booster on each PMOS cascode (5 uA each, about 5% more OTA current) gave 62.4 dB at tt and 61.8 dB at ss_hot. Its source-gate voltage sets the load's drain and moves from 0.26 V at ff_hot to 0.62 V at ss_cold, so no size brings ss_cold and ff_hot to 56 dB together. The closest (55.5 and 55.99 dB there) cut the v1 margin to 43.2 degrees at tt, and with any booster the v2 loop lags more than 90 degrees at 1 MHz, which the deck's sign check rejects. These figures are from scratch copies of the `integrator` and `cmfb` decks on the schematics. This is still open.
+
 **CMFB loop gain read through a voltage break never crossed 0 dB.** Node A is a diode node of about 1 kohm, driven by the CMFB's high output resistance, so an inductor-and-capacitor voltage break there overstates the loop gain badly. The `cmfb` deck breaks the loops in current mode at node A instead, which agreed with a double-injection check within 0.8 degrees at tt.
 
 ## Bias, ladder, comparator and replica
@@ -49,3 +51,21 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 **Calibration 3.5% high at every corner after the DAC change.** The new DAC moved the replica's trim, and the search landed at 41.3 MHz at tt. The replica MIM was retrimmed from 11.65 to 10.95 um with the `ramp` bench, after which the whole circuit calibrates to 39.18 to 40.40 MHz at the four corners. The `ramp` bench later turned out to open its window 68 ns after cal_en rose, before vtune had settled from the calibration path switching on. It now opens the window twelve periods after cal_en, as the logic does. Read that way at tt (`signoff sim signoff/soutra.toml ramp --corner tt`, run on the circuits of commit e4a3518 with this bench), the replica's zero crossing sits at code 14.47 and the filter's 40 MHz code at 15.77, a tracking error of -3.1%. That agrees with the whole circuit landing at 39.18 MHz at tt. A C_rep about 3% larger would centre tt at 40 MHz; it is not made yet, because it needs the corner and mismatch runs again.
 
 **Replica-to-filter mismatch of about 3% sigma.** Over ten samples at tt the calibrated cutoff first spread with a sigma of 1.9 MHz, and three samples missed 38 MHz or 42 MHz. Zeroing the threshold mismatch of one device group at a time showed that the two Vtune generators and the two current arrays, which are separate devices for the filter and the replica, set most of the vtune-to-vtuner error. Their area was made four times larger at the same W/L and in the same model bins, which brought the ten samples to 38.32 to 40.37 MHz. The filter's own OTA mismatch (about 2.7%) and the replica's unchopped PMOS cascodes (about 2.2%) are the largest terms left.
+
+**The replica's tuning path could not be switched off cleanly.** The vtuner array and generator (about 53 uA) stay on after done, and every way tried of switching them off with cal_en disturbed vp, the gate line that all the arrays and the reference loop share (scratch transients of the analog top at tt). Pulling the vtuner cascode gates to vdd drove the vtuner sources into triode, and their channel charge dropped vtune 8% for about 300 ns. Cutting the vtuner sources from vp through a transmission gate instead left vtune within 0.65% when cal_en fell, but short lvt devices in that gate leaked 196 uV into vp, and the line, parked at vdd, pulled vp up when it joined again. After a start-up through pd a wide second gate hid that, but a calibration restarted by rst_n alone left vtune and vtuner 3.1% and 3.7% low at the first window, enough to turn the first decision. The vtuner path is therefore left on after done, at a cost of about 0.1 mW, and the documents say so.
+
+## Corners and mismatch
+
+**Calibrated cutoff followed the capacitor corner.** The whole circuit calibrated low with high R and C and high with low R and C, about 5% apart at every transistor corner. Scratch decks of the `ramp` bench's code-16 step at tt, on the kit's corner files with one passive moved at a time, separated the two suspects. With the MIM corner alone the replica ran 2.75% faster than the filter at high MIM and 4.55% slower at low MIM, and with the resistor corner alone it moved by 0.2 to 0.3%. With the comparator taken off the replica's capacitors the replica ran 52% fast, so the comparator's input gates were about a third of C_rep and made its fixed share about 50%, against about 20% in the filter. The comparator now joins the replica's capacitors only after the window. C1, C2 and C_rep are built from one 4.5 um unit plate, and a 3 x 2.4 um low-Vt MOS capacitor gives C_rep the filter's fixed share. The same decks then gave 0.41%, 0.54% and 0.71% at high, nominal and low MIM.
+
+**Ladder levels followed the sheet resistance.** The ladder's feed currents were copies of iref, so its levels moved about 14% with the resistor corner, and every absolute error term with them. A loop now holds vref across 22.5 units of the ladder's own resistor and feeds the string with copies of that current, so each unit drops vref/22.5. With the resistor corner alone the replica-against-filter figure then moved by 0.006%. The loop's first compensation (a 10 um MIM on the feed gates) left 54 degrees of phase margin at tt (`ladder` bench); a 20 um MIM gives 63 degrees, and the threshold settles within 0.1% 133 ns after cal_en rises.
+
+**Ramp bench read the ramp after the comparator joined.** With the comparator sampling the replica's capacitors after the window, the `ramp` bench's reading 4 ns after the window included the charge sharing, and its chop fell with the window instead of half a period later as in the logic. The bench now drives chop as the logic does and reads the ramp at the end of the window.
+
+## Stability
+
+**Replica CMFB rang inside the window.** The replica's capacitive-sense CMFB sensed the OTA outputs with a ratio of 0.79 and crossed over at 110 to 310 MHz, next to the poles of node A and the cascodes. The window switches sit between the OTA outputs and C_rep, so above about 100 MHz the loop sees mostly the capacitance of the OTA outputs, and its gain rises again near 300 MHz. The `replica` bench, which breaks the loop in current mode at node A with the outputs on the precharge taps, gave 31 to 52 degrees over the five corners (`signoff sim signoff/soutra.toml replica` at each corner). With the outputs at vref, as at the end of the ramp, a scratch run of the bench left ss_cold almost no margin (0.3 degrees), because the window switches are weakest there. A common-mode kick of 5 uA for 0.9 ns into each output at ff_cold rang at 211 MHz and decayed by 0.32 per half cycle, a damping ratio of 0.34 (scratch transient of the window with the 80 mV step). On the circuits of commit e5cb93e, with the comparator still on C_rep, the same kick decayed by 0.62 per half cycle and the bench gave 24 degrees at ff_cold.
+
+Ten unit plates from the sense node to vss now take the sense ratio to 0.34. The bench gives 72.7 to 90.0 degrees at the precharge taps and 72.3 to 99.2 degrees with the outputs at vref, and scratch runs of it with 0.2 pF (about 30% of C_rep) taken off each output leave at least 53 degrees, at ff_cold. The same kick now decays without ringing. A smaller tail or pair lowers the crossover as well, but it changes the pair's balanced output current (1.8 uA into node A at tt), and with it node A during the precharge. Scratch runs with a 25 uA tail moved the precharged difference by up to 0.16% and the ramp by up to 0.65%, which the plates do not.
+
+The lower loop gain costs common-mode offset. At window opening the loop must take up the replica's common-mode current imbalance (about 3 uA at tt), so from 0.5 ns after the window opens to its end the output common mode now falls by 11 to 21 mV over the five corners, against 5 to 13 mV before (scratch window transients). Little of it reaches the difference. On the same decks the 20 ns ramp moved by at most 0.15% (ff_hot), the `precharge` bench's figures by at most 0.03% (precharged difference) and 0.28% (window drift), and the `drift` bench's sigma over ten samples at tt, with the draws kept paired, from 0.790% to 0.803%. These scratch runs used the ladder of commit e5cb93e, because the new ladder does not settle within the 68 ns that the `precharge` and `drift` benches give it.
