@@ -6,9 +6,9 @@ COSIM := build/cosim
 RTL := rtl/soutra_cal.sv rtl/soutra_cal_cosim.sv
 LAYOUT := build/layout/integrator.gds
 
-.PHONY: all setup cosim layout test calibrate signoff crossings mismatch clean
+.PHONY: all setup cosim layout extract test calibrate signoff crossings mismatch clean
 
-all: cosim layout
+all: cosim layout extract
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -29,6 +29,14 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/integrator.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/integrator.py $@
+
+# Extracted integrator with its parallel fingers merged, for the whole circuit's benches
+EXTRACTED := build/extracted/integrator_reduced.spice
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) ip/integrator.spice ip/cmfb.spice layout/reduce.py
+	signoff extract signoff/integrator.toml integrator
+	$(PYTHON) layout/reduce.py build/extracted/integrator.spice $@
 
 test: setup cosim
 	$(PYTHON) -m pytest -q tests

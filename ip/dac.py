@@ -6,7 +6,7 @@ from pathlib import Path
 
 # array and loop sizes
 BASE_CELLS = 57                 # base cells of the vtune array
-SINK_SOURCE_WIDTH = 1.40        # fixed sink source width at vbp
+SINK_SOURCE_WIDTH = 1.37        # fixed sink source width at vbp, trimmed for the lower vcp
 DIVIDER_UNITS = 10              # divider units, one on top
 # Units are 2.4/2, four times the area of 1.2/1, because the two arrays'
 # mismatch lands directly in the cutoff.

@@ -30,7 +30,7 @@ xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrd9 rd8 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * fixed sink from the reference current
-xmks kc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmks kc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.37 l=1 nf=1 ad=0.397 as=0.397 pd=3.32 ps=3.32
 xmksk ks vcp kc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkd ks ks vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkm vp ks vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74

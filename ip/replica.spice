@@ -188,8 +188,8 @@ xc_mimn6 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
+xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
 * Low-Vt gates stay inverted down to the lower threshold tap at ss_cold.
 xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.6 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.6 ad=0.87 as=0.87 pd=7.16 ps=7.16
