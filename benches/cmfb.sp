@@ -146,11 +146,13 @@ meas ac f_v2 when t2db=0 fall=last
 meas ac ph_v2 find t2ph at=f_v2
 
 * drop a phase whose loop is not negative at 1 MHz, so the margin fails
-if abs(t1ph[0]) > 90
+* A negative loop lags there, and a high-gain one by more than 90 degrees, while an inverted
+* one leads. Lower frequencies are no use, because the break's inductor resonates near 16 kHz.
+if t1ph[0] > 0
   echo "v1 loop gain is not negative feedback at 1 MHz"
   unlet ph_v1
 end
-if abs(t2ph[0]) > 90
+if t2ph[0] > 0
   echo "v2 loop gain is not negative feedback at 1 MHz"
   unlet ph_v2
 end

@@ -169,7 +169,7 @@ xt_prebn vdd vss vpp ob pre preb replica_tg
 * replica capacitors
 * c_rep is built from the filter's 4.5 um unit plate, and its fixed share (the ota and switch
 * junctions and the MOS capacitor) is the same fraction as the filter's, so the MIM corner and
-* its edge term move the replica and the filter alike. The small plate trims the centre at typical.
+* its edge term move the replica and the filter alike. The MOS capacitor trims the centre at typical.
 xc_mimp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -188,11 +188,9 @@ xc_mimn6 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
-xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
 * Low-Vt gates stay inverted down to the lower threshold tap at ss_cold.
-xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.6 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.6 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
 
 * comparator sampling
 * The comparator's input gates would be a third of c_rep and follow no MIM corner, so the

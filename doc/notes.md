@@ -62,6 +62,16 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **Ramp bench read the ramp after the comparator joined.** With the comparator sampling the replica's capacitors after the window, the `ramp` bench's reading 4 ns after the window included the charge sharing, and its chop fell with the window instead of half a period later as in the logic. The bench now drives chop as the logic does and reads the ramp at the end of the window.
 
+**Replica mismatch from its PMOS loads and cascodes.** Scratch decks of the `ramp` bench's code-16 step at tt, with a 3 mV gate shift on one replica device at a time, moved the ramp by 1.69% for a PMOS cascode, 0.56% for an input device, 0.54% for a PMOS load and 0.17% for an NMOS cascode. The lvt PMOS devices have the kit's largest threshold mismatch (10.9 mV um), and the loads sat at the edge of triode (vds 0.18 to 0.20 V against vdsat 0.20 to 0.24 V), so a cascode's offset moved the load current and the common mode, and the replica's gm follows its common mode. Wider loads alone, or a longer or wider cascode, moved these little or added capacitance to C_rep. A narrower vcp diode in the bias (1.35 um, from 2.7 um) lowers vcp by about 60 mV and takes the cascode's effect to 0.58%, and replica loads of 32/1 at the integrator's W/L halve their own sigma. The zero-step drift sigma over ten samples fell from 0.93% to 0.31% (`drift` bench), and the lower vcp also raised the OTA's gain by about 5 dB. It raised the DAC's fixed sink current too, and gm with it, by 2.4%, so the sink's source width went from 1.40 to 1.37 um.
+
+**Replica slow at the slow corners.** With the passives tracking, the calibrated cutoff follows the transistor corner instead. The `ramp` bench's code-16 step puts the replica 4.9% slow against the filter at ss_cold and 3.0% slow at ss_hot, and 1.4% and 2.2% fast at ff_cold and ff_hot, where tt is within 0.1%. Scratch decks ruled out the replica's half-scale devices (one replica half against one filter half at the same vtune, in DC, tracks within 0.7% at every corner), the sense-node plates (0.08%), the lower vcp (1.2%) and the larger loads (0.3%). The input path's gates account for part of it, because the time they take to charge the input gates at the window's edges and at the chop is lost from the ramp. Step and input-chopper gates four times wider moved ss_cold by 1.9% against typical, and wider control inverters by 0.5% more, but their charge raised the precharged error to 0.7% at tt and 1.3% at ss_hot, so they were taken out again. The rest is not found yet, and the row stays open.
+
+**The whole circuit reads the replica slower than the `ramp` bench.** At tt the calibration's last trial (code 17) ended 6.4 mV short of the threshold, where the `ramp` bench predicts about 5 mV past it (a calibrate transient with the replica's outputs saved). A previous trial in the ramp bench's sequence accounts for 1.7 mV of the difference, and the comparator's DC offset (-0.18 mV) for almost none. C_rep is therefore trimmed on the whole circuit, so that tt lands on code 16, and the `ramp` bench's tracking error at tt shows the difference. The cause is not found yet.
+
+**The `cmfb` deck dropped a stable loop.** The deck took a loop gain whose phase at 1 MHz lagged by more than 90 degrees for positive feedback. With the lower vcp the v2 loop's gain at ff_cold rose to 71 dB at 10 kHz, its dominant pole fell below 1 MHz, and the deck gave no margin. The sweep now starts at 10 kHz and checks the sign there; the margins are unchanged where the old check passed.
+
+**The extracted integrator was four times slower to simulate.** Magic extracts each finger as its own transistor, 136 in one integrator against 25 in the schematic, and the whole-circuit transient took about 9 minutes of CPU at tt. `layout/reduce.py` merges fingers that share gate, bulk, model, size and both other nets into one transistor with `nf`, and drops shorted dummies, which leaves the 25 transistors and every extracted capacitor. The benches of the whole circuit take that netlist, and the calibrate transient is back to about 4 minutes.
+
 ## Stability
 
 **Replica CMFB rang inside the window.** The replica's capacitive-sense CMFB sensed the OTA outputs with a ratio of 0.79 and crossed over at 110 to 310 MHz, next to the poles of node A and the cascodes. The window switches sit between the OTA outputs and C_rep, so above about 100 MHz the loop sees mostly the capacitance of the OTA outputs, and its gain rises again near 300 MHz. The `replica` bench, which breaks the loop in current mode at node A with the outputs on the precharge taps, gave 31 to 52 degrees over the five corners (`signoff sim signoff/soutra.toml replica` at each corner). With the outputs at vref, as at the end of the ramp, a scratch run of the bench left ss_cold almost no margin (0.3 degrees), because the window switches are weakest there. A common-mode kick of 5 uA for 0.9 ns into each output at ff_cold rang at 211 MHz and decayed by 0.32 per half cycle, a damping ratio of 0.34 (scratch transient of the window with the 80 mV step). On the circuits of commit e5cb93e, with the comparator still on C_rep, the same kick decayed by 0.62 per half cycle and the bench gave 24 degrees at ff_cold.
