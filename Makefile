@@ -54,7 +54,7 @@ crossings: setup cosim
 	cat build/crossings/spec/table.md
 
 # Thirty mismatch samples at typical and ten at the worst crossing, outside CI
-WORST_CROSSING ?= ff_cold_high
+WORST_CROSSING ?= ff_hot_low
 mismatch: setup cosim
 	signoff sim signoff/soutra.toml calibrate --corner tt --samples 30 --out build/mismatch/tt
 	signoff sim benches/crossings.toml calibrate --corner $(WORST_CROSSING) --samples 10 --out build/mismatch/$(WORST_CROSSING)

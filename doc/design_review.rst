@@ -62,3 +62,68 @@ The plan was reviewed twice before and during the first cut. The first review fo
      - costs cutoff margin over corners
      - An lvt NMOS cascode was added to the OTA, its CMFF pair, the Vtune generators and the replica. The gain is now 43 to 46 dB, still short of 56 dB, because the bias leaves the input drain about 0.36 V and the PMOS load about 0.3 V.
      - Still open. ``integrator`` bench, row ``ota_gain`` (listed in the open items): 43.9, 42.6, 46.6 and 44.0 dB at tt, ss_hot, ss_cold and ff_cold.
+
+Review of the first cut
+-----------------------
+
+The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by running the calibrate bench at the crossings of the specification's ranges, and by reading the netlists. Its findings (C1 to C5 in the plan's review) and the repairs asked for with them are listed below by number. Unless a row names another run, figures come from ``signoff sim`` of every bench of ``signoff/soutra.toml`` on commit 20c47e3, with the integrator drawn and extracted (capacitance only) and every other block a schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - The calibrated cutoff followed the passive corner, about 5% from high to low R and C (C1). Scratch decks at tt with one passive corner moved at a time showed the MIM corner alone moving the replica against the filter by +2.75% and -4.55%, and the resistor corner by 0.2 to 0.3%. The comparator's input gates were about a third of C_rep, so the replica's fixed share was about 50% against the filter's 20%.
+     - blocks ``cutoff``, ``function``
+     - The comparator joins the replica's capacitors only after the window. C1, C2 and C_rep are built from one 4.5 um unit plate, and a MOS capacitor gives C_rep the filter's fixed share. The ladder's levels come from a loop that holds vref across 22.5 of its own units, so they are a ratio of vref.
+     - Fixed for the passives: the same scratch decks give the replica against the extracted filter within 0.1% over the MIM corner and 0.006% over the resistor corner. Row ``tracking`` (``ramp`` bench) at every corner, and the new ``ladder`` bench (rows ``ladder_pm``, ``ladder_settle``). The transistor corner now shows instead (item 3).
+   * - 2
+     - Three of five crossings missed 38 to 42 MHz (C1).
+     - blocks ``cutoff`` at the crossings
+     - ``make crossings`` runs the calibrate bench at the four crossings left out of CI, and ff_hot is a locked corner.
+     - See the datasheet's crossings table for the run and its misses.
+   * - 3
+     - The calibrated cutoff's mismatch sigma was about 2% at tt, with tt at -2% (C2).
+     - blocks ``cutoff_mismatch`` at three sigma
+     - Per-device gate shifts found the replica's lvt PMOS loads and cascodes largest, with the loads at the edge of triode. vcp is lower and the replica's loads are larger; the calibration is centred at tt on the whole circuit.
+     - Rows ``cutoff_centre`` (39.92 MHz at tt, met), ``cutoff_mismatch`` (38.05 to 40.86 MHz over ten samples, met), ``cutoff_spread`` (0.98 MHz against 0.4 MHz, open) and ``replica_drift`` (0.33% against 0.25%, open). ``cutoff`` misses at ss_cold by 0.05 MHz (42.05 MHz), because the replica runs 4.9% slow against the filter there; open and listed. ``make mismatch`` for 30 samples.
+   * - 4
+     - Nothing showed the start-up of the self-biased reference loop, nor the stability of the replica's CMFB (C3, C4).
+     - shows start-up and stability
+     - A ``startup`` bench from pd and from supply ramps of 1 us and 20 ns, and a ``replica`` bench that breaks the replica's CMFB in current mode at node a inside the window.
+     - Rows ``startup`` (183 to 302 ns against 1280 ns) and ``replica_cmfb_pm`` (53.8 to 70.9 degrees), met at every corner.
+   * - 5
+     - The logic released its reset on the clock's edge only by chance, the ``cmfb`` deck copied the filter level, and ``ip/dac.py`` used one-letter constants.
+     - cosmetic, costs upkeep
+     - A two-flop reset synchroniser (done still on the 52nd edge); the ``cmfb`` deck takes the filter from ``ip/filter.spice``; whole-word names in the generator, which types out the same netlist.
+     - ``calibrate`` (row ``done``, 52 cycles at every corner); ``cmfb`` at every corner.
+   * - 6
+     - The replica's capacitive-sense CMFB rang at about 310 MHz inside the window at ff_cold, about 13 degrees of margin (C3).
+     - blocks stability
+     - Ten unit plates on the sense node take the sense ratio from 0.79 to 0.34.
+     - Row ``replica_cmfb_pm`` at every corner, 53.8 degrees at worst (ff_cold). A kick transient at ff_cold decays without ringing.
+   * - 7
+     - The replica's tuning array and generator stay on after done (C5).
+     - costs about 0.1 mW
+     - Three ways of switching them off each disturbed vp, the gate line that the reference loop and every array share, by up to 8%, or left vtune 3% low after a restart by rst_n. They stay on, and the documents say so.
+     - Row ``power`` (2.64 mW at tt); ``doc/notes.md`` records the attempts.
+   * - 8
+     - ``replica_precharge`` was judged only at tt and ss_hot (C5).
+     - hides a failure
+     - The row holds at every corner, and the bench opens its window fifteen periods after cal_en, as the logic does.
+     - Row ``replica_precharge``: 0.17 to 0.19% at four corners, 0.27% at ff_cold against 0.2%, open and listed.
+   * - 9
+     - The documents quoted a run whose logic had since changed.
+     - misleads a user
+     - Every figure now names its run.
+     - README, datasheet and this table.
+   * - 10
+     - The filter's CMFB margin was 48.7 degrees at ff_cold, and ff_hot was not run.
+     - thin stability margin
+     - The lower vcp raised the margin, and the ``cmfb`` deck now checks the loop's sign by its lead at 1 MHz, because the v2 loop's gain rose so much that its lag passed 90 degrees there.
+     - Row ``cmfb_pm`` at every corner, 51.8 degrees at worst (ff_cold).
