@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. The first review found six faults (R1 to R6), which the plan fixed before any design work. A second review of the plan found four more cases (S1 to S4), each worked through by hand and then checked here with the shortest simulation that shows it. Figures come from the ``.ci/run`` of commit ba3ed89 on a clean clone on 2026-12-25 (the run of e4a3518 gave the same figures), except where a row says otherwise. The table gives the failing case, its severity, the fix, and the bench or run that covers it. Figures name the bench and corner that made them; every figure is from schematics with estimated wire loads.
+The plan was reviewed twice before and during the first cut. The first review found six faults (R1 to R6), which the plan fixed before any design work. A second review of the plan found four more cases (S1 to S4), each worked through by hand and then checked here with the shortest simulation that shows it. Figures come from the ``.ci/run`` of commit ba3ed89 on a clean clone on 2026-12-25 (the run of e4a3518 gave the same figures), except where a row says otherwise. They record the first cut as it was reviewed; the same benches' figures for the present circuits are in the README and the datasheet, from the ``.ci/run`` of commit efe47b4. The table gives the failing case, its severity, the fix, and the bench or run that covers it. Figures name the bench and corner that made them; every figure is from schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed twice before and during the first cut. The first review fo
 Review of the first cut
 -----------------------
 
-The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by running the calibrate bench at the crossings of the specification's ranges, and by reading the netlists. Its findings (C1 to C5 in the plan's review) and the repairs asked for with them are listed below by number. Unless a row names another run, figures come from ``signoff sim`` of every bench of ``signoff/soutra.toml`` on commit 20c47e3, with the integrator drawn and extracted (capacitance only) and every other block a schematic with estimated wire loads.
+The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by running the calibrate bench at the crossings of the specification's ranges, and by reading the netlists. Its findings (C1 to C5 in the plan's review) and the repairs asked for with them are listed below by number. Unless a row names another run, figures come from the ``.ci/run`` of commit efe47b4 on a clean clone, with the integrator drawn and extracted (capacitance only) and every other block a schematic with estimated wire loads. Scratch decks are ngspice runs outside CI on copies of the benches, with one parameter or device changed.
 
 .. list-table::
    :header-rows: 1
@@ -86,12 +86,12 @@ The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by
      - Three of five crossings missed 38 to 42 MHz (C1).
      - blocks ``cutoff`` at the crossings
      - ``make crossings`` runs the calibrate bench at the four crossings left out of CI, and ff_hot is a locked corner.
-     - See the datasheet's crossings table for the run and its misses.
+     - ``make crossings`` on the circuits of commit 20c47e3: 41.17, 40.95, 38.61 and 37.63 MHz (first cut 42.40, 41.70, 37.48 and 39.00). ff, 1.7 V, 85 C with low R and C misses 38 MHz and is worse than the locked corners, so it became the corner ff_hot_low; open and listed with ``cutoff`` and ``function``.
    * - 3
      - The calibrated cutoff's mismatch sigma was about 2% at tt, with tt at -2% (C2).
      - blocks ``cutoff_mismatch`` at three sigma
      - Per-device gate shifts found the replica's lvt PMOS loads and cascodes largest, with the loads at the edge of triode. vcp is lower and the replica's loads are larger; the calibration is centred at tt on the whole circuit.
-     - Rows ``cutoff_centre`` (39.92 MHz at tt, met), ``cutoff_mismatch`` (38.05 to 40.86 MHz over ten samples, met), ``cutoff_spread`` (0.98 MHz against 0.4 MHz, open) and ``replica_drift`` (0.33% against 0.25%, open). ``cutoff`` misses at ss_cold by 0.05 MHz (42.05 MHz), because the replica runs 4.9% slow against the filter there; open and listed. ``make mismatch`` for 30 samples.
+     - Rows ``cutoff_centre`` (39.92 MHz at tt, met), ``cutoff_mismatch`` (38.05 to 40.86 MHz over ten samples, met), ``cutoff_spread`` (0.98 MHz against 0.4 MHz, open) and ``replica_drift`` (0.33% against 0.25%, open). ``cutoff`` misses at ss_cold (42.05 MHz) and ff_hot_low (37.63 MHz), because the replica runs 4.9% slow against the filter at ss_cold and 2.2% fast at ff_hot, relative to tt; open and listed. ``make mismatch`` for 30 samples.
    * - 4
      - Nothing showed the start-up of the self-biased reference loop, nor the stability of the replica's CMFB (C3, C4).
      - shows start-up and stability
@@ -126,4 +126,4 @@ The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by
      - The filter's CMFB margin was 48.7 degrees at ff_cold, and ff_hot was not run.
      - thin stability margin
      - The lower vcp raised the margin, and the ``cmfb`` deck now checks the loop's sign by its lead at 1 MHz, because the v2 loop's gain rose so much that its lag passed 90 degrees there.
-     - Row ``cmfb_pm`` at every corner, 51.8 degrees at worst (ff_cold).
+     - Row ``cmfb_pm`` at every corner, 51.8 degrees at worst (ff_cold), 58.9 degrees at ff_hot.
