@@ -61,7 +61,14 @@ The calibrate bench at the four crossings of the supply, temperature and passive
 
 The last crossing misses 38 MHz and is worse than the locked corners, so it is a corner of `signoff/soutra.toml` (ff_hot_low). The first cut's column is the review's run of commit e5cb93e.
 
-@MISMATCH@
+`make mismatch` runs the calibrate bench over fixed-seed mismatch samples (on the circuits of commit 4c5dc88, the same as efe47b4's): thirty at tt and ten at ff_hot_low, the worst crossing.
+
+| Corner | Samples | Calibrated cutoff (MHz) | Mean (MHz) | Sigma (MHz) | Within 38 to 42 MHz | Within 39 to 41 MHz |
+|---|---|---|---|---|---|---|
+| tt | 30 | 36.78 to 40.86 | 39.21 | 1.09 | 26 | 17 |
+| ff_hot_low | 10 | 36.89 to 39.80 | 38.21 | 0.96 | 6 | 3 |
+
+Four samples at tt miss 38 MHz, and the samples sit on average 1.8% below the nominal 39.92 MHz. The code step alone (about 2.7% of gm) gives a sigma of about 0.3 MHz. Both misses stand in `signoff/pending`.
 
 ## Curves
 
