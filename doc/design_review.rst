@@ -91,7 +91,7 @@ The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by
      - The calibrated cutoff's mismatch sigma was about 2% at tt, with tt at -2% (C2).
      - blocks ``cutoff_mismatch`` at three sigma
      - Per-device gate shifts found the replica's lvt PMOS loads and cascodes largest, with the loads at the edge of triode. vcp is lower and the replica's loads are larger; the calibration is centred at tt on the whole circuit.
-     - Rows ``cutoff_centre`` (39.92 MHz at tt, met), ``cutoff_mismatch`` (38.05 to 40.86 MHz over ten samples, met), ``cutoff_spread`` (0.98 MHz against 0.4 MHz, open) and ``replica_drift`` (0.33% against 0.25%, open). ``cutoff`` misses at ss_cold (42.05 MHz) and ff_hot_low (37.63 MHz), because the replica runs 4.9% slow against the filter at ss_cold and 2.2% fast at ff_hot, relative to tt; open and listed. ``make mismatch`` for 30 samples.
+     - Rows ``cutoff_centre`` (39.92 MHz at tt, met), ``cutoff_mismatch`` (38.05 to 40.86 MHz over ten samples, met), ``cutoff_spread`` (0.98 MHz against 0.4 MHz, open) and ``replica_drift`` (0.33% against 0.25%, open). ``cutoff`` misses at ss_cold (42.05 MHz) and ff_hot_low (37.63 MHz), because the replica runs 4.9% slow against the filter at ss_cold and 2.2% fast at ff_hot, relative to tt; open and listed. ``make mismatch``: 36.78 to 40.86 MHz over thirty samples at tt, four below 38 MHz, and 36.89 to 39.80 MHz over ten at ff_hot_low; open and listed (``mismatch-30``).
    * - 4
      - Nothing showed the start-up of the self-biased reference loop, nor the stability of the replica's CMFB (C3, C4).
      - shows start-up and stability

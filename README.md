@@ -33,7 +33,7 @@ Figures from the `.ci/run` of commit efe47b4 on a clean clone: the drawn integra
 | Calibration time (clock cycles) | reset release to done | 52 | 52 | 52 | 52 | 52 | 52 | at most 64 |
 | Replica tracking (%) | `ramp` bench, against the filter's 40 MHz code | -2.47 | 1.53 | 2.90 | -2.49 | -4.56 | -5.04 | -1 to 1 (own row) |
 
-The calibration is centred at tt (39.92 MHz), and ten mismatch samples there land between 38.05 and 40.86 MHz (sigma 0.98 MHz). The passives now track: the replica against the filter moves by 0.1% over the MIM corner and by 0.006% over the resistor corner. The transistor corners do not yet: the replica runs about 5% slow against the filter at ss_cold and about 2% fast at ff_hot, so the cutoff misses at ss_cold (42.05 MHz) and ff_hot_low (37.63 MHz).
+The calibration is centred at tt (39.92 MHz), and the ten mismatch samples of CI land between 38.05 and 40.86 MHz (sigma 0.98 MHz). `make mismatch` on the same circuits puts 4 of 30 samples at tt below 38 MHz (36.78 to 40.86 MHz, sigma 1.09 MHz). The passives now track: the replica against the filter moves by 0.1% over the MIM corner and by 0.006% over the resistor corner. The transistor corners do not yet: the replica runs about 5% slow against the filter at ss_cold and about 2% fast at ff_hot, so the cutoff misses at ss_cold (42.05 MHz) and ff_hot_low (37.63 MHz).
 
 `signoff/pending` lists every open item with its reason. The model, the logic's own bench, its Icarus reset test and its flow are not built yet. The drawn integrator passes its own configuration (`signoff/integrator.toml`: DRC in KLayout and Magic, LVS, and its CMFB margin on the extracted cell at every corner).
 
