@@ -41,22 +41,22 @@ $(EXTRACTED): $(LAYOUT) ip/integrator.spice ip/cmfb.spice layout/reduce.py
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-calibrate: setup cosim
+calibrate: setup cosim extract
 	signoff sim signoff/soutra.toml calibrate --corner tt
 
-signoff: setup cosim
+signoff: setup cosim extract
 	signoff run signoff/soutra.toml
 
 # Calibrate at the crossings that the locked corners leave out, outside CI
 CROSSINGS := ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_low
 # A miss is printed in the table and fails the target, after every run has been made.
-crossings: setup cosim
+crossings: setup cosim extract
 	status=0; signoff sim benches/crossings.toml calibrate --corner $(CROSSINGS) --samples 0 --out build/crossings || status=1; \
 	cat build/crossings/spec/table.md; exit $$status
 
 # Thirty mismatch samples at typical and ten at the worst crossing, outside CI
 WORST_CROSSING ?= ff_hot_low
-mismatch: setup cosim
+mismatch: setup cosim extract
 	status=0; signoff sim signoff/soutra.toml calibrate --corner tt --samples 30 --out build/mismatch/tt || status=1; \
 	signoff sim benches/crossings.toml calibrate --corner $(WORST_CROSSING) --samples 10 --out build/mismatch/$(WORST_CROSSING) || status=1; \
 	cat build/mismatch/tt/spec/table.md build/mismatch/$(WORST_CROSSING)/spec/table.md; exit $$status
