@@ -147,7 +147,8 @@ meas ac ph_v2 find t2ph at=f_v2
 
 * drop a phase whose loop is not negative at 1 MHz, so the margin fails
 * A negative loop lags there, and a high-gain one by more than 90 degrees, while an inverted
-* one leads. Lower frequencies are no use, because the break's inductor resonates near 16 kHz.
+* one leads. The sweep does not go lower, because at 10 kHz the break itself turned the
+* v2 loop's phase to -160 degrees at ss_cold.
 if t1ph[0] > 0
   echo "v1 loop gain is not negative feedback at 1 MHz"
   unlet ph_v1
