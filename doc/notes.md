@@ -68,7 +68,7 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **The whole circuit reads the replica slower than the `ramp` bench.** At tt the calibration's last trial (code 17) ended 6.4 mV short of the threshold, where the `ramp` bench predicts about 5 mV past it (a calibrate transient with the replica's outputs saved). A previous trial in the ramp bench's sequence accounts for 1.7 mV of the difference, and the comparator's DC offset (-0.18 mV) for almost none. C_rep is therefore trimmed on the whole circuit, so that tt lands on code 16, and the `ramp` bench's tracking error at tt shows the difference. The cause is not found yet.
 
-**The `cmfb` deck dropped a stable loop.** The deck took a loop gain whose phase at 1 MHz lagged by more than 90 degrees for positive feedback. With the lower vcp the v2 loop's gain at ff_cold rose to 71 dB at 10 kHz, its dominant pole fell below 1 MHz, and the deck gave no margin. The sweep now starts at 10 kHz and checks the sign there; the margins are unchanged where the old check passed.
+**The `cmfb` deck dropped a stable loop.** The deck took a loop gain whose phase at 1 MHz lagged by more than 90 degrees for positive feedback. With the lower vcp the v2 loop's gain at ff_cold rose to 71 dB at 10 kHz, its dominant pole fell below 1 MHz, and the deck gave no margin. A sweep from 10 kHz did not serve, because there the break itself turned the v2 loop's phase to -160 degrees at ss_cold. The deck now checks at 1 MHz that the loop lags rather than leads; the margins are unchanged where the old check passed.
 
 **The extracted integrator was four times slower to simulate.** Magic extracts each finger as its own transistor, 136 in one integrator against 25 in the schematic, and the whole-circuit transient took about 9 minutes of CPU at tt. `layout/reduce.py` merges fingers that share gate, bulk, model, size and both other nets into one transistor with `nf`, and drops shorted dummies, which leaves the 25 transistors and every extracted capacitor. The benches of the whole circuit take that netlist, and the calibrate transient is back to about 4 minutes.
 
