@@ -24,6 +24,9 @@ rd1 d1s d1 1k
 rd0 d0s d0 1k
 xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
 cwtune vtune vss 50f
+* common-mode servo, which sets the integrators' CMFB reference as in the top level
+xcmsense vdd vss vrefc vtune vcn vcp vbn cmv cmsense
+xservo vdd vss vref cmv vbn pd vrefc cmservo
 vip inps vss 0.9
 vin inns vss 0.9
 rip inps inp 50
@@ -33,11 +36,11 @@ rin inns inn 50
 * The filter's vbn pin feeds nothing but the integrators' own cmfb amplifiers, so tying it to vss
 * switches them off and leaves them as node a's drain load. An outside cmfb per ota drives
 * x1..x4 from the filter's own nodes, and a1..a4 reach each ota's node a.
-xfilter vdd vss inp inn outp outn vref vtune vcn vcp vss filter
-xcmfb1 vdd vss xfilter.v1p xfilter.v1n vref vbn x1 cmfb
-xcmfb2 vdd vss xfilter.v1p xfilter.v1n vref vbn x2 cmfb
-xcmfb3 vdd vss xfilter.v1p xfilter.v1n vref vbn x3 cmfb
-xcmfb4 vdd vss outp outn vref vbn x4 cmfb
+xfilter vdd vss inp inn outp outn vrefc vtune vcn vcp vss filter
+xcmfb1 vdd vss xfilter.v1p xfilter.v1n vrefc vbn x1 cmfb
+xcmfb2 vdd vss xfilter.v1p xfilter.v1n vrefc vbn x2 cmfb
+xcmfb3 vdd vss xfilter.v1p xfilter.v1n vrefc vbn x3 cmfb
+xcmfb4 vdd vss outp outn vrefc vbn x4 cmfb
 va1 a1 xfilter.xota1.a 0
 va2 a2 xfilter.xota2.a 0
 va3 a3 xfilter.xota3.a 0

@@ -30,28 +30,33 @@ vinp sinp 0 dc 0.9 ac 0.5
 vinn sinn 0 dc 0.9 ac -0.5
 rinp sinp finp 50
 rinn sinn finn 50
-xfilter vdd 0 finp finn foutp foutn vref vtune vcn vcp vbn filter
+xfilter vdd 0 finp finn foutp foutn vrefc vtune vcn vcp vbn filter
+xcmsense vdd 0 vrefc vtune vcn vcp vbn cmv cmsense
+xservo vdd 0 vref cmv vbn pd vrefc cmservo
 cfoutp foutp 0 0.3p
 cfoutn foutn 0 0.3p
 
-* logic drive: pre for three periods, then one window with chop in its second half
+* logic drive as the logic's: pre falls half a period before the step, win half a period after it,
+* and chop swaps at the falling edge inside the step and stays high while the comparator samples
 ven en0 0 pwl(0 0 2n 0 {2n+edge} {vdd})
 ren en0 cal_en 100
-vpre pre0 0 pwl(0 0 {tpre} 0 {tpre+edge} {vdd} {tstep} {vdd} {tstep+edge} 0)
+vpre pre0 0 pwl(0 0 {tpre} 0 {tpre+edge} {vdd} {tstep-tclk/2} {vdd} {tstep-tclk/2+edge} 0)
 rpre pre0 pre 100
 vstep step0 0 pwl(0 0 {tstep} 0 {tstep+edge} {vdd} {tstep+tclk} {vdd} {tstep+tclk+edge} 0)
 rstep step0 step 100
-vchop chop0 0 pwl(0 0 {tstep+tclk/2} 0 {tstep+tclk/2+edge} {vdd} {tstep+1.5*tclk} {vdd} {tstep+1.5*tclk+edge} 0)
+vchop chop0 0 pwl(0 0 {tstep+tclk/2} 0 {tstep+tclk/2+edge} {vdd} {tstep+2.5*tclk} {vdd} {tstep+2.5*tclk+edge} 0)
 rchop chop0 chop 100
+vwin win0 0 pwl(0 0 {tstep-tclk/2} 0 {tstep-tclk/2+edge} {vdd} {tstep+1.5*tclk} {vdd} {tstep+1.5*tclk+edge} 0)
+rwin win0 win 100
 
 * replica on its own line, as in the top level
 xladder vdd 0 vref vbn cal_en vsp vsn vpp vpn ladder
-xrep vdd 0 vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn cmpp cmpn replica
+xrep vdd 0 vtuner vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
 xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
 
 * second replica on the filter's own line, which the trim compares against
 xladder2 vdd 0 vref vbn cal_en vsp2 vsn2 vpp2 vpn2 ladder
-xrep2 vdd 0 vtune vcn vcp vbn vref vsp2 vsn2 vpp2 vpn2 pre step chop cal_en outp2 outn2 cmpp2 cmpn2 replica
+xrep2 vdd 0 vtune vcn vbn vref vsp2 vsn2 vpp2 vpn2 pre step chop win cal_en outp2 outn2 cmpp2 cmpn2 replica
 xcmp2 vdd 0 cmpp2 cmpn2 vbn cal_en cmp2 comparator
 
 .control
@@ -81,19 +86,19 @@ let fc_err_pct = (fc/40e6 - 1)*100
 print fc_mhz fc_err_pct
 
 * replica ramp over one window
-tran 10p 335n 0 20p
-meas tran vtune_v find v(vtune) at=309n
-meas tran vtuner_v find v(vtuner) at=309n
+tran 10p 345n 0 20p
+meas tran vtune_v find v(vtune) at=299n
+meas tran vtuner_v find v(vtuner) at=299n
 let tap = v(vpp) - v(vpn)
 let ramp = v(outn) - v(outp)
 let tap2 = v(vpp2) - v(vpn2)
 let ramp2 = v(outn2) - v(outp2)
-meas tran thr find tap at=309.8n
-meas tran start find ramp at=309.8n
-meas tran stop find ramp at=330.1n
-meas tran thr2 find tap2 at=309.8n
-meas tran start2 find ramp2 at=309.8n
-meas tran stop2 find ramp2 at=330.1n
+meas tran thr find tap at=299.8n
+meas tran start find ramp at=299.8n
+meas tran stop find ramp at=340.1n
+meas tran thr2 find tap2 at=299.8n
+meas tran start2 find ramp2 at=299.8n
+meas tran stop2 find ramp2 at=340.1n
 let ramp_err_pct = (start - stop - thr)/thr*100
 let ramp_vtune_err_pct = (start2 - stop2 - thr2)/thr2*100
 let trim_err_pct = ramp_vtune_err_pct - ac1.fc_err_pct
@@ -144,12 +149,12 @@ while trial < 2
   alter vd2 dc=$&b2
   alter vd1 dc=$&b1
   alter vd0 dc=$&b0
-  tran 10p 335n 0 20p
+  tran 10p 345n 0 20p
   let tap2 = v(vpp2) - v(vpn2)
   let ramp2 = v(outn2) - v(outp2)
-  meas tran sthr find tap2 at=309.8n
-  meas tran sstart find ramp2 at=309.8n
-  meas tran sstop find ramp2 at=330.1n
+  meas tran sthr find tap2 at=299.8n
+  meas tran sstart find ramp2 at=299.8n
+  meas tran sstop find ramp2 at=340.1n
   let errs[trial] = (sstart - sstop - sthr)/sthr*100
   let trial = trial + 1
 end

@@ -21,7 +21,7 @@ xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
 cwtune vtune 0 50f
 cwtuner vtuner 0 10f
 
-* logic levels inside the window, chop set by the control section
+* logic levels inside the ramp (win high, pre low), chop set by the control section
 ven en0 0 {vdd}
 ren en0 cal_en 100
 vpre pre0 0 0
@@ -30,10 +30,12 @@ vstep step0 0 {vdd}
 rstep step0 step 100
 vchop chop0 0 0
 rchop chop0 chop 100
+vwin win0 0 {vdd}
+rwin win0 win 100
 
 * ladder, replica and its comparator
 xladder vdd 0 vref vbn cal_en vsp vsn vpp vpn ladder
-xrep vdd 0 vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn cmpp cmpn replica
+xrep vdd 0 vtuner vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
 xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
 
 * window state at DC

@@ -6,7 +6,7 @@ Start-up of the bias and the tuning loops
 
 * analog top at code 16 with its loads and precharge asserted
 .subckt rig vdd vrefs iref pd cal
-xdut vdd 0 inp inn outp outn vref iref pd code4 code3 code2 code1 code0 pre step chop cal_en cmp soutra
+xdut vdd 0 inp inn outp outn vref iref pd code4 code3 code2 code1 code0 pre step chop win cal_en cmp soutra
 rvref vrefs vref 100
 rinp vrefs inp 50
 rinn vrefs inn 50
@@ -20,6 +20,7 @@ rcode0 code0 0 1k
 rpre vdd pre 1k
 rstep step 0 1k
 rchop chop 0 1k
+rwin win 0 1k
 rcal cal cal_en 100
 ccmp cmp 0 5f
 .ends

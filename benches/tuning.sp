@@ -53,6 +53,8 @@ xload1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload3 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xloadr vdd 0 lo lo lo lo vref vtuner vcn vcp vbn integrator
+* the common-mode servo's sensing integrator on vtune
+xloads vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 
 .options savecurrents=0
 .control

@@ -9,7 +9,7 @@ xota4 vdd vss v1p v1n outp outn vref vtune vcn vcp vbn integrator
 
 * node capacitors completing c1 and c2, in the integrator's unit plate
 * Sized with the 0.3 pF load and the extracted integrators' wiring for 40 MHz and Q = 0.707
-* at gm = 355 uS. The small plate on each output puts the 40 MHz code near 17 at typical.
+* at gm = 355 uS, with the nodes at vref, where the servo holds them.
 xc1p1 v1p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc1n1 v1n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -43,7 +43,6 @@ xc2p28 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2p29 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2p30 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2p31 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc2ptrim outp vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 xc2n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -75,7 +74,6 @@ xc2n28 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2n29 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2n30 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2n31 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc2ntrim outn vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 * wire loads (estimated, remove when drawn)
 cw1p v1p vss 10f

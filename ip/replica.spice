@@ -4,6 +4,12 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends replica_inv
 
+* inverter for the wide input gates, four times the width
+.subckt replica_inv4 vdd vss a y
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.74 ps=6.74
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends replica_inv4
+
 .subckt replica_nand vdd vss a b y
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -14,7 +20,7 @@ xmnb x b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 * common-mode feedback amplifier, capacitive sensing
 * The outputs swing 200 mV either side of vref, beyond the linear range of a
 * difference-pair sensor, so the common mode is sensed on capacitors instead.
-* The sense node is reset to vref while the window is closed, with the outputs
+* The sense node is reset to vref outside the ramp, with the outputs
 * held on the threshold taps, and the loop holds that common mode through it.
 .subckt replica_cmfb vdd vss outp outn vref vbn a rst rstb
 xcsp1 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -54,43 +60,64 @@ xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps
 xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends replica_tg
 
+* input gate, four times the width
+* The input gates charge each input's 30 fF through the step and chopper gates; at the chop the
+* time they take is lost from the ramp, and it grows at the slow corners.
+.subckt replica_tgw vdd vss a b en enb
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+.ends replica_tgw
+
 * precharge gate, sized so its turn-off charge cancels that of the window gate
 .subckt replica_tgs vdd vss a b en enb
 xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=7.02 ps=7.02
 .ends replica_tgs
 
-.subckt replica vdd vss vtuner vcn vcp vbn vref vsp vsn vpp vpn pre step chop cal_en outp outn cmpp cmpn
+.subckt replica vdd vss vtuner vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn
 
 * control decode
 xi_en vdd vss cal_en cal_enb replica_inv
 xi_pre vdd vss pre preb replica_inv
-xi_step vdd vss step stepb replica_inv
-xi_chop vdd vss chop chopb replica_inv
+* step and chop drive four wide gates each, so both phases come from local inverters. With
+* the top level's kit buffers driving the gates directly, their slow edges took 1.7% (step)
+* and 1.5% (chop) off the ramp at tt.
+xi_step vdd vss step stepb replica_inv4
+xi_stepd vdd vss stepb stepd replica_inv4
+xi_chop vdd vss chop chopb replica_inv4
+xi_chopd vdd vss chopb chopd replica_inv4
+xi_win vdd vss win winb replica_inv
+* The ramp runs while win is high and pre is low. The sense node is reset outside it.
+xi_rst vdd vss preb win rst replica_nand
+xi_rstb vdd vss rst rstb replica_inv
 
 * bias gates, off when disabled
 xt_vcn vdd vss vcn vcnr cal_en cal_enb replica_tg
 xm_vcnoff vcnr cal_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt_vcp vdd vss vcp vcpr cal_en cal_enb replica_tg
-xm_vcpoff vcpr cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS cascode gate, a copy of the bias cell's diode on a reference unit
+* Gating the shared vcp onto these cascode gates at cal_en dumped their charge on the line that
+* the DAC uses too. The copy carries no current while vbnr is off.
+xmcpn vcpr vbnr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcpd vcpr vcpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.35 l=1 ad=0.392 as=0.392 pd=3.28 ps=3.28
 xt_vbn vdd vss vbn vbnr cal_en cal_enb replica_tg
 xm_vbnoff vbnr cal_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * step inputs
 * Each input returns to vref through one ladder unit, the resistance of its
-* step tap, so both edges of the window see the same source.
-xt_stepp vdd vss vsn inp step stepb replica_tg
-xt_stepn vdd vss vsp inn step stepb replica_tg
-xt_holdp vdd vss inp rholdp stepb step replica_tg
-xt_holdn vdd vss inn rholdn stepb step replica_tg
+* step tap, so both edges of the step see the same source. Both edges fall inside
+* the ramp, so the time the inputs take to move is not lost from it.
+xt_stepp vdd vss vsn inp stepd stepb replica_tgw
+xt_stepn vdd vss vsp inn stepd stepb replica_tgw
+xt_holdp vdd vss inp rholdp stepb stepd replica_tgw
+xt_holdn vdd vss inn rholdn stepb stepd replica_tgw
 xr_holdp rholdp vref vss sky130_fd_pr__res_high_po w=2.85 l=2.27
 xr_holdn rholdn vref vss sky130_fd_pr__res_high_po w=2.85 l=2.27
 
 * input chopper
-xt_ia vdd vss inp ina chopb chop replica_tg
-xt_ib vdd vss inn inb chopb chop replica_tg
-xt_iax vdd vss inn ina chop chopb replica_tg
-xt_ibx vdd vss inp inb chop chopb replica_tg
+xt_ia vdd vss inp ina chopb chopd replica_tgw
+xt_ib vdd vss inn inb chopb chopd replica_tgw
+xt_iax vdd vss inn ina chopd chopb replica_tgw
+xt_ibx vdd vss inp inb chopd chopb replica_tgw
 
 * input halves, half of the integrator's
 * Each triode is two of the integrator's own w=6 devices in series. A single
@@ -108,16 +135,23 @@ xka ia inb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
 xkb ib ina sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
 
 * nmos cascodes
-xmca oa vcnr da vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
-xmcb ob vcnr db vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
+* The replica's outputs sit 200 mV either side of vref, and with the integrator's cascodes the
+* upper output's PMOS cascode had only 0.21 V across it at ff_hot: the zero-step drift
+* over the ramp was -9.4% there against -3.0% at tt (scratch drift decks), and the ramp ran 2.3%
+* fast against typical. These NMOS cascodes are twice as long at the integrator's W/L, and the
+* PMOS cascodes below twice as wide at the integrator's length, for a lower saturation voltage.
+* PMOS cascodes of 128/2 tracked better still, but their gates put a pole near 100 MHz in the
+* CMFB loop, which lost its margin (-12 degrees at ff_cold in the replica bench).
+xmca oa vcnr da vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
+xmcb ob vcnr db vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
 
 * pmos loads from node a, cascoded
 * Four times the integrator's half-scale area at the same W/L: a load's offset moves the
 * common mode through the window, and the replica's gm follows the common mode.
 xmla la nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 xmlb lb nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
-xmka oa vcpr qa vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
-xmkb ob vcpr qb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+xmka oa vcpr qa vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+xmkb ob vcpr qb vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
 
 * drain chopper
 * The chop swaps currents at the cascode sources, where both sides sit at
@@ -126,10 +160,10 @@ xmkb ob vcpr qb vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd
 * capacitor and briefly shorted the two, which moved the crossing with corner.
 xsia da chopb ia vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsib db chopb ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsiax db chop ia vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsibx da chop ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsla qa chop la vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xslb qb chop lb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsiax db chopd ia vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsibx da chopd ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsla qa chopd la vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslb qb chopd lb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslax qb chopb la vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslbx qa chopb lb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -144,32 +178,35 @@ xmrb dr inb srb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.
 xmrtb srb vtuner mrb vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrtb2 mrb vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsd dr vdd drs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrc nodea vcnr drs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7
+xmrc nodea vcnr drs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
 xmd ld nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 xsl qd vss ld vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdk nodea vcpr qd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+xmdk nodea vcpr qd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
 
-* common-mode feedback, sensing reset while the window is closed
-xcmfb vdd vss oa ob vref vbnr nodea stepb step replica_cmfb
+* common-mode feedback, sensing reset outside the ramp
+xcmfb vdd vss oa ob vref vbnr nodea rst rstb replica_cmfb
 
 * window switches
-xt_oa vdd vss oa outp step stepb replica_tg
-xt_ob vdd vss ob outn step stepb replica_tg
+* win rises as pre falls, half a period before the step, and falls half a period after it,
+* so the ramp holds both of the step's edges.
+xt_oa vdd vss oa outp win winb replica_tg
+xt_ob vdd vss ob outn win winb replica_tg
 
 * precharge to the threshold taps
 xt_prep vdd vss vpn outp pre preb replica_tgs
 xt_pren vdd vss vpp outn pre preb replica_tgs
 
 * preset the ota outputs to the same taps
-* The window switches are open during pre, so without these the ota outputs
-* would float and share charge with the capacitors when the window opens.
+* The window switches are open during pre, so without these the ota outputs would float and
+* share charge with the capacitors when the window opens.
 xt_preap vdd vss vpn oa pre preb replica_tg
 xt_prebn vdd vss vpp ob pre preb replica_tg
 
 * replica capacitors
 * c_rep is built from the filter's 4.5 um unit plate, and its fixed share (the ota and switch
 * junctions and the MOS capacitor) is the same fraction as the filter's, so the MIM corner and
-* its edge term move the replica and the filter alike. The MOS capacitor trims the centre at typical.
+* its edge term move the replica and the filter alike. The 2.9 um plates and the MOS capacitor's
+* length set the centre at typical, on the whole circuit.
 xc_mimp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -188,16 +225,19 @@ xc_mimn6 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* trim plates, set on the whole circuit at typical
+xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 * Low-Vt gates stay inverted down to the lower threshold tap at ss_cold.
-xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.15 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=7.16 ps=7.16
 
 * comparator sampling
 * The comparator's input gates would be a third of c_rep and follow no MIM corner, so the
 * comparator is reset to vref during pre and joins the capacitors only after the window, for the
-* half period in which chop is still high. The charge sharing scales the difference but keeps
-* its sign. chop and step never switch on the same edge, so the sample gate cannot glitch.
-xi_smp vdd vss chop stepb smpb replica_nand
+* period in which chop is still high. The charge sharing scales the difference but keeps its
+* sign. chop and win fall on falling edges a period apart, so the sample gate cannot glitch.
+xi_smp vdd vss chopd winb smpb replica_nand
 xi_smpb vdd vss smpb smp replica_inv
 xt_smpp vdd vss outp cmpp smp smpb replica_tg
 xt_smpn vdd vss outn cmpn smp smpb replica_tg

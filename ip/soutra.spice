@@ -1,5 +1,5 @@
 * Soutra analog top
-.subckt soutra vdd vss inp inn outp outn vref iref pd code4 code3 code2 code1 code0 pre step chop cal_en cmp
+.subckt soutra vdd vss inp inn outp outn vref iref pd code4 code3 code2 code1 code0 pre step chop win cal_en cmp
 
 * logic to switches, through kit buffers
 xbuf4 code4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
@@ -10,6 +10,7 @@ xbuf0 code0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 xbufpre pre vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_2
 xbufstep step vss vss vdd vdd step_b sky130_fd_sc_hd__buf_2
 xbufchop chop vss vss vdd vdd chop_b sky130_fd_sc_hd__buf_2
+xbufwin win vss vss vdd vdd win_b sky130_fd_sc_hd__buf_2
 xbufcal cal_en vss vss vdd vdd cal_en_b sky130_fd_sc_hd__buf_2
 
 * bias and tuning
@@ -17,11 +18,15 @@ xbias vdd vss iref pd vbn vbp vcn vcp bias
 xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
 
 * signal path
-xfilter vdd vss inp inn outp outn vref vtune vcn vcp vbn filter
+* The integrators' CMFB reference is vrefc, which the servo moves until a fifth integrator's
+* outputs sit at vref, so the filter's nodes sit at the replica's common mode.
+xfilter vdd vss inp inn outp outn vrefc vtune vcn vcp vbn filter
+xcmsense vdd vss vrefc vtune vcn vcp vbn cmv cmsense
+xservo vdd vss vref cmv vbn pd vrefc cmservo
 
 * calibration path
 xladder vdd vss vref vbn cal_en_b vsp vsn vpp vpn ladder
-xreplica vdd vss vtuner vcn vcp vbn vref vsp vsn vpp vpn pre_b step_b chop_b cal_en_b rampp rampn cmpp cmpn replica
+xreplica vdd vss vtuner vcn vbn vref vsp vsn vpp vpn pre_b step_b chop_b win_b cal_en_b rampp rampn cmpp cmpn replica
 xcomparator vdd vss cmpp cmpn vbn cal_en_b cmp comparator
 
 * wire loads (estimated, remove when drawn)
@@ -30,4 +35,5 @@ cwtuner vtuner vss 10f
 cwbn vbn vss 30f
 cwcn vcn vss 30f
 cwcp vcp vss 30f
+cwrefc vrefc vss 20f
 .ends soutra

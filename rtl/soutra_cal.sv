@@ -1,7 +1,7 @@
 // Cutoff calibration sequencer
 
 module soutra_cal #(
-    parameter int SETTLE_CYCLES = 12,
+    parameter int SETTLE_CYCLES = 19,
     parameter int PRECHARGE_CYCLES = 3,
     parameter int HOLD_CYCLES = 2
 ) (
@@ -14,6 +14,7 @@ module soutra_cal #(
     output logic       pre,
     output logic       step,
     output logic       chop,
+    output logic       win,
     output logic       cal_en
 );
 
@@ -24,8 +25,9 @@ module soutra_cal #(
     logic       reset_request, reset;
     logic [RESET_STAGES-1:0] reset_sync;
     logic       cmp_meta, cmp_sync;
+    logic       precharging;
     state_t     state;
-    logic [3:0] count, limit;
+    logic [4:0] count, limit;
     logic       last;
     logic [4:0] trial;
 
@@ -57,12 +59,16 @@ module soutra_cal #(
     always_comb begin
         case (state)
             // The bias starts when pd falls, so the synchroniser's cycles count toward the wait.
-            SETTLE:    limit = 4'(SETTLE_CYCLES - RESET_STAGES - 1);
-            PRECHARGE: limit = 4'(PRECHARGE_CYCLES - 1);
-            // The comparator gets two periods, since its slowest decision takes more than one.
-            HOLD:      limit = 4'(HOLD_CYCLES - 1);
+            // The tuning reference loop takes about 400 ns to bring vtuner within 0.5 mV, and the
+            // first trial decides the MSB, so the ramp waits until then.
+            SETTLE:    limit = 5'(SETTLE_CYCLES - RESET_STAGES - 1);
+            PRECHARGE: limit = 5'(PRECHARGE_CYCLES - 1);
+            // The comparator joins the capacitors at the falling edge that ends the ramp and is
+            // read 1.5 periods later, at the end of HOLD, since its slowest decision takes more
+            // than one period.
+            HOLD:      limit = 5'(HOLD_CYCLES - 1);
             // Two cycles pass so the decision taken at the end of HOLD clears both flops.
-            SYNC:      limit = 4'd1;
+            SYNC:      limit = 5'd1;
             default:   limit = '0;
         endcase
     end
@@ -77,22 +83,22 @@ module soutra_cal #(
             code   <= 5'b10000;
             trial  <= 5'b10000;
             done   <= 1'b0;
-            pre    <= 1'b0;
+            precharging <= 1'b0;
             step   <= 1'b0;
             cal_en <= 1'b0;
         end else begin
-            count <= last ? '0 : count + 4'd1;
+            count <= last ? '0 : count + 5'd1;
             case (state)
                 SETTLE: begin
                     cal_en <= 1'b1;
-                    pre    <= 1'b1;
+                    precharging <= 1'b1;
                     if (last)
                         state <= PRECHARGE;
                 end
                 PRECHARGE: begin
                     if (last) begin
                         state <= STEP;
-                        pre   <= 1'b0;
+                        precharging <= 1'b0;
                         step  <= 1'b1;
                     end
                 end
@@ -117,7 +123,7 @@ module soutra_cal #(
                             cal_en <= 1'b0;
                         end else begin
                             state <= PRECHARGE;
-                            pre   <= 1'b1;
+                            precharging <= 1'b1;
                         end
                     end
                 end
@@ -128,12 +134,24 @@ module soutra_cal #(
         end
     end
 
-    // swap the replica at the falling edge inside the window
+    // replica timing on the falling edges
+    // The ramp runs from the falling edge before the step to the falling edge after it, two
+    // whole periods, so the input's delay at both of the step's edges stays inside it. win
+    // rises as pre falls, so the window gate's charge cancels the precharge gate's. chop
+    // swaps the replica at the falling edge inside the step, which splits the ramp into two
+    // equal periods, and stays high one period more while the comparator samples. pre
+    // starts again in SYNC, once the decision is in the first synchroniser flop, so the
+    // capacitors precharge for four periods.
     always_ff @(negedge clk or posedge reset) begin
-        if (reset)
+        if (reset) begin
+            pre  <= 1'b0;
+            win  <= 1'b0;
             chop <= 1'b0;
-        else
-            chop <= step;
+        end else begin
+            pre  <= (precharging && !(state == PRECHARGE && last)) || state == SYNC;
+            win  <= (state == PRECHARGE && last) || state == STEP;
+            chop <= state == STEP || (state == HOLD && count == '0);
+        end
     end
 
 endmodule

@@ -2,7 +2,7 @@
 
 module soutra_cal_cosim (
     input  logic [3:0] in,
-    output logic [9:0] out
+    output logic [10:0] out
 );
 
     soutra_cal logic_core (
@@ -15,7 +15,8 @@ module soutra_cal_cosim (
         .pre    (out[6]),
         .step   (out[7]),
         .chop   (out[8]),
-        .cal_en (out[9])
+        .cal_en (out[9]),
+        .win    (out[10])
     );
 
 endmodule

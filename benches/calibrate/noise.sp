@@ -6,7 +6,7 @@ Soutra at the held code: output noise
 .options sparse
 
 * analog top first, so every deck of a sample draws the same mismatch
-xdut vdd 0 pinp pinn outp outn pref iref pd code4 code3 code2 code1 code0 pre step chop cal_en cmp soutra
+xdut vdd 0 pinp pinn outp outn pref iref pd code4 code3 code2 code1 code0 pre step chop win cal_en cmp soutra
 
 * supply and references
 vsupply vdd 0 {vdd}
@@ -26,6 +26,7 @@ vpd pd 0 0
 vpre pre 0 0
 vstep step 0 0
 vchop chop 0 0
+vwin win 0 0
 vcal cal_en 0 0
 
 * input, 50 ohm per side

@@ -5,7 +5,7 @@ Soutra at the held code: response and common mode
 .include @ROOT@/ip/soutra.spice
 
 * analog top first, so every deck of a sample draws the same mismatch
-xdut vdd 0 pinp pinn outp outn pref iref pd code4 code3 code2 code1 code0 pre step chop cal_en cmp soutra
+xdut vdd 0 pinp pinn outp outn pref iref pd code4 code3 code2 code1 code0 pre step chop win cal_en cmp soutra
 
 * supply and references
 vsupply vdd 0 {vdd}
@@ -25,6 +25,7 @@ vpd pd 0 0
 vpre pre 0 0
 vstep step 0 0
 vchop chop 0 0
+vwin win 0 0
 vcal cal_en 0 0
 
 * input, 50 ohm per side

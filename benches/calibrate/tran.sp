@@ -5,7 +5,7 @@ Soutra whole circuit, calibration transient
 .include @ROOT@/ip/soutra.spice
 
 * analog top first, so every deck of a sample draws the same mismatch
-xdut vdd 0 pinp pinn outp outn pref iref pd code4 code3 code2 code1 code0 pre step chop cal_en cmp soutra
+xdut vdd 0 pinp pinn outp outn pref iref pd code4 code3 code2 code1 code0 pre step chop win cal_en cmp soutra
 
 * supply and references
 vsupply vdd 0 {vdd}
@@ -36,9 +36,9 @@ vrst rst_n 0 pwl(0 0 @RELEASE@ 0 @RELEASE_END@ {vdd})
 * calibration logic, compiled by Verilator
 aindig [pd rst_n cmp clk] [dpd drst dcmp dclk] tologic
 .model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-alogic [dpd drst dcmp dclk] [dcal dchop dstep dpre ddone dc4 dc3 dc2 dc1 dc0] logic
+alogic [dpd drst dcmp dclk] [dwin dcal dchop dstep dpre ddone dc4 dc3 dc2 dc1 dc0] logic
 .model logic d_cosim simulation="./logic.so" delay=100p
-aoutdig [dcal dchop dstep dpre ddone dc4 dc3 dc2 dc1 dc0] [cal_en chop step pre done code4 code3 code2 code1 code0] fromlogic
+aoutdig [dwin dcal dchop dstep dpre ddone dc4 dc3 dc2 dc1 dc0] [win cal_en chop step pre done code4 code3 code2 code1 code0] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 .control

@@ -64,9 +64,17 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **Replica mismatch from its PMOS loads and cascodes.** Scratch decks of the `ramp` bench's code-16 step at tt, with a 3 mV gate shift on one replica device at a time, moved the ramp by 1.69% for a PMOS cascode, 0.56% for an input device, 0.54% for a PMOS load and 0.17% for an NMOS cascode. The lvt PMOS devices have the kit's largest threshold mismatch (10.9 mV um), and the loads sat at the edge of triode (vds 0.18 to 0.20 V against vdsat 0.20 to 0.24 V), so a cascode's offset moved the load current and the common mode, and the replica's gm follows its common mode. Wider loads alone, or a longer or wider cascode, moved these little or added capacitance to C_rep. A narrower vcp diode in the bias (1.35 um, from 2.7 um) lowers vcp by about 60 mV and takes the cascode's effect to 0.58%, and replica loads of 32/1 at the integrator's W/L halve their own sigma. The zero-step drift sigma over ten samples fell from 0.93% to 0.31% (`drift` bench), and the lower vcp also raised the OTA's gain by about 5 dB. It raised the DAC's fixed sink current too, and gm with it, by 2.4%, so the sink's source width went from 1.40 to 1.37 um.
 
-**Replica slow at the slow corners.** With the passives tracking, the calibrated cutoff follows the transistor corner instead. The `ramp` bench's code-16 step puts the replica 4.9% slow against the filter at ss_cold and 3.0% slow at ss_hot, and 1.4% and 2.2% fast at ff_cold and ff_hot, where tt is within 0.1%. Scratch decks ruled out the replica's half-scale devices (one replica half against one filter half at the same vtune, in DC, tracks within 0.7% at every corner), the sense-node plates (0.08%), the lower vcp (1.2%) and the larger loads (0.3%). The input path's gates account for part of it, because the time they take to charge the input gates at the window's edges and at the chop is lost from the ramp. Step and input-chopper gates four times wider moved ss_cold by 1.9% against typical, and wider control inverters by 0.5% more, but their charge raised the precharged error to 0.7% at tt and 1.3% at ss_hot, so they were taken out again. The rest is not found yet, and the row stays open.
+**Replica slow at the slow corners: the window cut off the input's delay.** With the passives tracking, the calibrated cutoff followed the transistor corner instead: the `ramp` bench's code-16 step put the replica 4.9% slow against the filter at ss_cold and 2.2% fast at ff_hot, against tt. Scratch ramp decks on the extracted filter, with the replica's internal nodes saved, showed the ramp losing 1.16 ns of its 20 ns at tt and 1.81 ns at ss_cold. The window opened and closed with the step, so the time that the input gates and the OTA take to answer the step was lost at its start and never given back at its end, and the chop in mid-window lost twice the input path's delay again (1.4% at ss_cold with the chop held off). The ramp now runs for two periods, from the falling edge before the step to the falling edge after it (a new logic output, `win`), so both of the step's edges lie inside it and their delays cancel; the chop still swaps at the falling edge inside the step, which leaves one period of each chop state for the offset. The step and chopper gates are four times wider. In the same decks the spread against tt fell from -5.4..+2.1% to -2.3..+2.8%.
 
-**The whole circuit reads the replica slower than the `ramp` bench.** At tt the calibration's last trial (code 17) ended 6.4 mV short of the threshold, where the `ramp` bench predicts about 5 mV past it (a calibrate transient with the replica's outputs saved). A previous trial in the ramp bench's sequence accounts for 1.7 mV of the difference, and the comparator's DC offset (-0.18 mV) for almost none. C_rep is therefore trimmed on the whole circuit, so that tt lands on code 16, and the `ramp` bench's tracking error at tt shows the difference. The cause is not found yet.
+**The filter's gm followed its own common-mode error.** The rest of the spread was in the filter, not the replica: at nominal R and C the filter's cutoff against its integrator's DC gm moved by +1.1% at ss, -40 C and -4.4% at ff, 85 C (scratch decks of the integrator's admittances and the filter's cutoff at code 16). Each integrator's CMFB held its outputs 7 mV below vref at tt, 10 mV below at ss, -40 C and 10 mV above at ff, 85 C, because the CMFF copy and node a sit about 0.26 V above the outputs and the OTA's output conductance turns that into a current that the CMFB must take up. The integrator's gm falls by about 0.12% for each mV of input common mode (3.5% from 0.88 to 0.91 V at tt), and the replica's inputs sit at vref, so the filter's gm moved against the replica's by about 2% between those corners. The CMFF triodes as two W6 devices in series moved every corner by the same +10 mV and left the spread. A common-mode servo now holds the filter's nodes at vref: a fifth integrator in the damping connection (`cmsense`) makes the same error, and a small amplifier (`cmservo`) moves the CMFB reference of all five until that integrator's outputs sit at vref. Its loop has 85 to 87 degrees of margin at 2.5 to 3.2 MHz (`cmservo` bench), and the nodes then sit 2.5 to 4.9 mV below vref at every corner, the amplifier's own offset.
+
+**Precharge gate's charge with the OTA on the capacitors.** A first cut of the new timing kept the OTA on the capacitors through the precharge, so that the ramp started when pre fell. The precharge gates' turn-off charge then had no window gate's charge against it, and the precharged difference was 2.4% off at tt (`precharge` bench). win now rises as pre falls, as the window gate did before.
+
+**First trial before vtuner settled, and a counter that wrapped.** The whole circuit read the replica about 2.5% slower than the `ramp` bench. The first trial, which decides the MSB, came 290 ns after reset release, when vtuner was still 6 to 7 mV below its final value (calibrate transients with the tuning line saved), so the replica looked 3% slow at code 16. The logic now waits 19 periods before the first precharge and reads the comparator 1.5 periods after the ramp instead of 2.5 (its slowest decision is 24 ns, row `comparator_fall`), so done still comes within 64 periods (59). With 19 the 4-bit state counter wrapped, and the first run gave done at 43 periods; the counter is 5 bits wide now.
+
+**Kit buffers' slow edges on the wide input gates.** The top level drives step and chop through kit buffers, and the wider gates loaded them directly. In scratch ramp decks the buffers' edges took 1.7% (step) and 1.5% (chop) off the ramp at tt against the bench's ideal drive. Both phases of step and chop now come from local inverters inside the replica, and the buffered and ideal drives then differ by 0.1%.
+
+**The replica's upper output leaked at ff_hot.** At ff, 85 C, 1.7 V the replica's upper output (1.09 V) left its PMOS cascode 0.21 V, and the zero-step drift over the two-period ramp was -9.4% there against -3.0% at tt (scratch drift decks), so the replica ran 2.3% fast against tt. NMOS cascodes of 24/0.5 and PMOS cascodes of 64/1 (from 12/0.25 and 32/1) reduce it. PMOS cascodes of 128/2 tracked within 0.4% of tt at ff_hot and ss_cold, but their gates put a pole near 100 MHz into the replica's CMFB loop, which lost its margin (-12 degrees at ff_cold, `replica` bench), so they were not kept.
 
 **The `cmfb` deck dropped a stable loop.** The deck took a loop gain whose phase at 1 MHz lagged by more than 90 degrees for positive feedback. With the lower vcp the v2 loop's gain at ff_cold rose to 71 dB at 10 kHz, its dominant pole fell below 1 MHz, and the deck gave no margin. A sweep from 10 kHz did not serve, because there the break itself turned the v2 loop's phase to -160 degrees at ss_cold. The deck now checks at 1 MHz that the loop lags rather than leads; the margins are unchanged where the old check passed.
 
@@ -79,3 +87,5 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 Ten unit plates from the sense node to vss now take the sense ratio to 0.34. The bench gives 72.7 to 90.0 degrees at the precharge taps and 72.3 to 99.2 degrees with the outputs at vref, and scratch runs of it with 0.2 pF (about 30% of C_rep) taken off each output leave at least 53 degrees, at ff_cold. The same kick now decays without ringing. A smaller tail or pair lowers the crossover as well, but it changes the pair's balanced output current (1.8 uA into node A at tt), and with it node A during the precharge. Scratch runs with a 25 uA tail moved the precharged difference by up to 0.16% and the ramp by up to 0.65%, which the plates do not.
 
 The lower loop gain costs common-mode offset. At window opening the loop must take up the replica's common-mode current imbalance (about 3 uA at tt), so from 0.5 ns after the window opens to its end the output common mode now falls by 11 to 21 mV over the five corners, against 5 to 13 mV before (scratch window transients). Little of it reaches the difference. On the same decks the 20 ns ramp moved by at most 0.15% (ff_hot), the `precharge` bench's figures by at most 0.03% (precharged difference) and 0.28% (window drift), and the `drift` bench's sigma over ten samples at tt, with the draws kept paired, from 0.790% to 0.803%. These scratch runs used the ladder of commit e5cb93e, because the new ladder does not settle within the 68 ns that the `precharge` and `drift` benches give it.
+
+**The servo's cell netlist carries the integrator's schematic as well.** `signoff` writes each cell's schematic into the bench netlist with the cells that it instantiates, so `cmsense` brings the integrator's schematic after the extracted integrator, and ngspice warns of the redefinition and keeps the first, extracted, one. The whole-circuit and block benches list the integrator first, so every one of them simulates the extracted cell.
