@@ -66,7 +66,7 @@ The plan was reviewed twice before and during the first cut. The first review fo
 Review of the first cut
 -----------------------
 
-The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by running the calibrate bench at the crossings of the specification's ranges, and by reading the netlists. Its findings (C1 to C5 in the plan's review) and the repairs asked for with them are listed below by number. Unless a row names another run, figures come from the ``.ci/run`` of commit efe47b4 on a clean clone, with the integrator drawn and extracted (capacitance only) and every other block a schematic with estimated wire loads. Scratch decks are ngspice runs outside CI on copies of the benches, with one parameter or device changed.
+The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by running the calibrate bench at the crossings of the specification's ranges, and by reading the netlists. Its findings (C1 to C5 in the plan's review) and the repairs asked for with them are listed below by number. Unless a row names another run, figures come from the ``.ci/run`` of commit cdec7f1 on a clean clone, with the integrator drawn and extracted (capacitance only) and every other block a schematic with estimated wire loads. Scratch decks are ngspice runs outside CI on copies of the benches, with one parameter or device changed.
 
 .. list-table::
    :header-rows: 1
@@ -78,45 +78,45 @@ The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by
      - Fix
      - Covered by, and status
    * - 1
-     - The calibrated cutoff followed the passive corner, about 5% from high to low R and C (C1). Scratch decks at tt with one passive corner moved at a time showed the MIM corner alone moving the replica against the filter by +2.75% and -4.55%, and the resistor corner by 0.2 to 0.3%. The comparator's input gates were about a third of C_rep, so the replica's fixed share was about 50% against the filter's 20%.
+     - The calibrated cutoff followed the passive corner, about 5% from high to low R and C (C1). Scratch decks at tt with one passive corner moved at a time showed the MIM corner alone moving the replica against the filter by 2.75% and -4.55%, and the comparator's gates making about half of C_rep. Once the passives tracked, the transistor corners showed: the replica ran 4.9% slow at ss_cold and 2.2% fast at ff_hot against tt, and the whole circuit read the replica about 2.7% slower than the ``ramp`` bench.
      - blocks ``cutoff``, ``function``
-     - The comparator joins the replica's capacitors only after the window. C1, C2 and C_rep are built from one 4.5 um unit plate, and a MOS capacitor gives C_rep the filter's fixed share. The ladder's levels come from a loop that holds vref across 22.5 of its own units, so they are a ratio of vref.
-     - Fixed for the passives: the same scratch decks give the replica against the extracted filter within 0.1% over the MIM corner and 0.006% over the resistor corner. Row ``tracking`` (``ramp`` bench) at every corner, and the new ``ladder`` bench (rows ``ladder_pm``, ``ladder_settle``). The transistor corner now shows instead (item 3).
+     - Passives: the comparator joins the replica's capacitors only after the ramp; C1, C2 and C_rep are built from one 4.5 um unit plate, with a MOS capacitor for C_rep's fixed share; the ladder's levels come from a loop that holds vref across 22.5 of its own units. Transistor corners: the ramp runs two periods around the one-period step, so the input's delay at both step edges stays inside it (new logic output ``win``); a common-mode servo holds the filter's nodes at vref, because each integrator's CMFB missed vref by -10 to +10 mV and gm moves 0.12% per mV; the first trial waits until vtuner has settled (19 periods); the replica's step and chop gates have local drivers, and its cascodes are longer and wider for headroom at ff_hot. ``doc/notes.md`` gives each step with its scratch runs.
+     - Rows ``cutoff`` (39.21 to 40.46 MHz over the six corners) and ``function`` (-3.21 to -2.92 dB), met. Row ``tracking`` (``ramp`` bench): 0.01, 0.18, 0.81, 0.22, -2.18 and -0.30% at tt, ss_hot, ss_cold, ff_cold, ff_hot and ff_hot_low; ff_hot is open and listed with its attempts.
    * - 2
      - Three of five crossings missed 38 to 42 MHz (C1).
      - blocks ``cutoff`` at the crossings
-     - ``make crossings`` runs the calibrate bench at the four crossings left out of CI, and ff_hot is a locked corner.
-     - ``make crossings`` on the circuits of commit 20c47e3: 41.17, 40.95, 38.61 and 37.63 MHz (first cut 42.40, 41.70, 37.48 and 39.00). ff, 1.7 V, 85 C with low R and C misses 38 MHz and is worse than the locked corners, so it became the corner ff_hot_low; open and listed with ``cutoff`` and ``function``.
+     - ``make crossings`` runs the calibrate bench at the four crossings left out of CI; ff_hot is a locked corner and ff_hot_low, the worst crossing on commit 20c47e3, a corner of the configuration.
+     - ``make crossings`` on commit cdec7f1: 41.16, 40.44, 39.57 and 39.99 MHz (first cut 42.40, 41.70, 37.48 and 39.00), all met. The target still exits with an error, because ``signoff sim`` judges the tt-only row ``cutoff_centre`` at the crossings; listed as a tool item.
    * - 3
      - The calibrated cutoff's mismatch sigma was about 2% at tt, with tt at -2% (C2).
      - blocks ``cutoff_mismatch`` at three sigma
-     - Per-device gate shifts found the replica's lvt PMOS loads and cascodes largest, with the loads at the edge of triode. vcp is lower and the replica's loads are larger; the calibration is centred at tt on the whole circuit.
-     - Rows ``cutoff_centre`` (39.92 MHz at tt, met), ``cutoff_mismatch`` (38.05 to 40.86 MHz over ten samples, met), ``cutoff_spread`` (0.98 MHz against 0.4 MHz, open) and ``replica_drift`` (0.33% against 0.25%, open). ``cutoff`` misses at ss_cold (42.05 MHz) and ff_hot_low (37.63 MHz), because the replica runs 4.9% slow against the filter at ss_cold and 2.2% fast at ff_hot, relative to tt; open and listed. ``make mismatch``: 36.78 to 40.86 MHz over thirty samples at tt, four below 38 MHz, and 36.89 to 39.80 MHz over ten at ff_hot_low; open and listed (``mismatch-30``).
+     - Per-device gate shifts found the replica's lvt PMOS loads and cascodes largest, with the loads at the edge of triode. vcp is lower, the replica's loads are larger, and the calibration is centred at tt on the whole circuit.
+     - Rows ``cutoff_centre`` (40.17 MHz at tt, met), ``cutoff_mismatch`` (37.98 to 41.25 MHz over ten samples, one sample 0.02 MHz low, open), ``cutoff_spread`` (0.91 MHz against 0.4 MHz, open) and ``replica_drift`` (0.40% against 0.25%, open). ``make mismatch``: see the datasheet.
    * - 4
      - Nothing showed the start-up of the self-biased reference loop, nor the stability of the replica's CMFB (C3, C4).
      - shows start-up and stability
-     - A ``startup`` bench from pd and from supply ramps of 1 us and 20 ns, and a ``replica`` bench that breaks the replica's CMFB in current mode at node a inside the window.
-     - Rows ``startup`` (183 to 302 ns against 1280 ns) and ``replica_cmfb_pm`` (53.8 to 70.9 degrees), met at every corner.
+     - A ``startup`` bench from pd and from supply ramps of 1 us and 20 ns, and a ``replica`` bench that breaks the replica's CMFB in current mode at node a inside the window. The new servo loop has its own bench, ``cmservo``, broken at the sensing integrator's CMFB reference.
+     - Rows ``startup`` (195 to 314 ns against 1280 ns), ``replica_cmfb_pm`` (55.2 to 72.2 degrees) and ``servo_pm`` (85.3 to 87.0 degrees), met at every corner.
    * - 5
      - The logic released its reset on the clock's edge only by chance, the ``cmfb`` deck copied the filter level, and ``ip/dac.py`` used one-letter constants.
      - cosmetic, costs upkeep
-     - A two-flop reset synchroniser (done still on the 52nd edge); the ``cmfb`` deck takes the filter from ``ip/filter.spice``; whole-word names in the generator, which types out the same netlist.
-     - ``calibrate`` (row ``done``, 52 cycles at every corner); ``cmfb`` at every corner.
+     - A two-flop reset synchroniser; the ``cmfb`` deck takes the filter from ``ip/filter.spice``; whole-word names in the generator, which types out the same netlist.
+     - ``calibrate`` (row ``done``, 59 cycles at every corner with the new timing); ``cmfb`` at every corner.
    * - 6
      - The replica's capacitive-sense CMFB rang at about 310 MHz inside the window at ff_cold, about 13 degrees of margin (C3).
      - blocks stability
-     - Ten unit plates on the sense node take the sense ratio from 0.79 to 0.34.
-     - Row ``replica_cmfb_pm`` at every corner, 53.8 degrees at worst (ff_cold). A kick transient at ff_cold decays without ringing.
+     - Ten unit plates on the sense node take the sense ratio from 0.79 to 0.34. PMOS cascodes of 128/2, tried for tracking, put a pole near 100 MHz into this loop (-12 degrees at ff_cold) and were not kept.
+     - Row ``replica_cmfb_pm`` at every corner, 55.2 degrees at worst (ff_hot_low).
    * - 7
      - The replica's tuning array and generator stay on after done (C5).
      - costs about 0.1 mW
      - Three ways of switching them off each disturbed vp, the gate line that the reference loop and every array share, by up to 8%, or left vtune 3% low after a restart by rst_n. They stay on, and the documents say so.
-     - Row ``power`` (2.64 mW at tt); ``doc/notes.md`` records the attempts.
+     - Row ``power`` (3.22 mW at tt, with the common-mode servo's fifth integrator); ``doc/notes.md`` records the attempts.
    * - 8
      - ``replica_precharge`` was judged only at tt and ss_hot (C5).
      - hides a failure
      - The row holds at every corner, and the bench opens its window fifteen periods after cal_en, as the logic does.
-     - Row ``replica_precharge``: 0.17 to 0.19% at four corners, 0.27% at ff_cold against 0.2%, open and listed.
+     - Row ``replica_precharge``: 0.07 to 0.18% at three corners, 0.26 to 0.33% at ff_cold, ff_hot and ff_hot_low against 0.2%, open and listed.
    * - 9
      - The documents quoted a run whose logic had since changed.
      - misleads a user
@@ -126,4 +126,4 @@ The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by
      - The filter's CMFB margin was 48.7 degrees at ff_cold, and ff_hot was not run.
      - thin stability margin
      - The lower vcp raised the margin, and the ``cmfb`` deck now checks the loop's sign by its lead at 1 MHz, because the v2 loop's gain rose so much that its lag passed 90 degrees there.
-     - Row ``cmfb_pm`` at every corner, 51.8 degrees at worst (ff_cold), 58.9 degrees at ff_hot.
+     - Row ``cmfb_pm`` at every corner, 53.5 degrees at worst (ff_cold).

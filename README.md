@@ -18,23 +18,23 @@ Every capacitor that sets a time constant, in the filter and in the replica, is 
 
 ## Results
 
-Figures from the `.ci/run` of commit efe47b4 on a clean clone: the drawn integrator's sign-off ended `SIGNOFF PASS`, and the whole circuit's `SIGNOFF OPEN` (25 of 38 spec items met, every miss in `signoff/pending`, both planted faults of that configuration caught). The four integrators are the drawn cell, extracted with capacitance only; every other block is a schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
+Figures from the `.ci/run` of commit cdec7f1 on a clean clone, run on two cores (`taskset -c 0,1`): the drawn integrator's sign-off ended `SIGNOFF PASS`, and the whole circuit's `SIGNOFF OPEN` (27 of 39 spec items met, every miss in `signoff/pending`, both planted faults of that configuration caught). The four integrators are the drawn cell, extracted with capacitance only, and so is the common-mode servo's sensing integrator; every other block is a schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings` on commit 20c47e3.
 
 | Parameter | Condition | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low | Limit |
 |---|---|---|---|---|---|---|---|---|
-| Held code |  | 16 | 23 | 23 | 9 | 21 | 11 |  |
-| Cutoff after calibration (MHz) | held code | 39.92 | 40.80 | 42.05 | 38.95 | 38.09 | 37.63 | 38 to 42 |
-| Cutoff at code 16 (MHz) | uncalibrated | 39.92 | 34.56 | 35.52 | 46.38 | 33.45 | 42.46 | reported |
-| 40 MHz tone against 5 MHz tone (dB) | two tones of 100 mVppd | -3.05 | -2.86 | -2.63 | -3.26 | -3.47 | -3.62 | -3.478 to -2.606 |
-| Magnitude error from Butterworth (dB) | up to the cutoff | 0.029 | 0.005 | 0.003 | 0.059 | 0.065 | 0.049 | at most 0.5 |
-| HD3 (dBc) | 5 MHz, 200 mVppd output | -60.3 | -61.1 | -56.4 | -52.8 | -57.4 | -56.4 | at most -40 |
-| Common-mode gain (dB) | DC to 100 MHz | -36.7 | -32.3 | -44.2 | -47.7 | -25.6 | -23.3 | at most -20 |
-| Output noise (uVrms, .noise estimate) | 100 kHz to 100 MHz | 293 | 273 | 239 | 331 | 285 | 349 | at most 400 (tt, ss_hot) |
-| Supply power (mW) | after calibration | 2.64 | 2.72 | 2.14 | 2.51 | 3.14 | 2.80 | at most 5.5 (tt) |
-| Calibration time (clock cycles) | reset release to done | 52 | 52 | 52 | 52 | 52 | 52 | at most 64 |
-| Replica tracking (%) | `ramp` bench, against the filter's 40 MHz code | -2.47 | 1.53 | 2.90 | -2.49 | -4.56 | -5.04 | -1 to 1 (own row) |
+| Held code |  | 16 | 22 | 21 | 11 | 21 | 12 |  |
+| Cutoff after calibration (MHz) | held code | 40.17 | 40.38 | 40.43 | 40.46 | 39.21 | 39.99 | 38 to 42 |
+| Cutoff at code 16 (MHz) | uncalibrated | 40.17 | 34.93 | 35.66 | 46.04 | 34.62 | 43.88 | reported |
+| 40 MHz tone against 5 MHz tone (dB) | two tones of 100 mVppd | -2.99 | -2.95 | -2.95 | -2.92 | -3.21 | -3.05 | -3.478 to -2.606 |
+| Magnitude error from Butterworth (dB) | up to the cutoff | 0.050 | 0.023 | 0.017 | 0.082 | 0.029 | 0.085 | at most 0.5 |
+| HD3 (dBc) | 5 MHz, 200 mVppd output | -60.6 | -61.1 | -56.6 | -53.0 | -57.9 | -57.0 | at most -40 |
+| Common-mode gain (dB) | DC to 100 MHz | -36.1 | -32.2 | -43.6 | -44.1 | -24.6 | -22.0 | at most -20 |
+| Output noise (uVrms, .noise estimate) | 100 kHz to 100 MHz | 296 | 276 | 247 | 332 | 284 | 340 | at most 400 (tt, ss_hot) |
+| Supply power (mW) | after calibration | 3.22 | 3.28 | 2.57 | 3.13 | 3.72 | 3.34 | at most 5.5 (tt) |
+| Calibration time (clock cycles) | reset release to done | 59 | 59 | 59 | 59 | 59 | 59 | at most 64 |
+| Replica tracking (%) | `ramp` bench, against the filter's 40 MHz code | 0.01 | 0.18 | 0.81 | 0.22 | -2.18 | -0.30 | -1 to 1 (own row) |
 
-The calibration is centred at tt (39.92 MHz), and the ten mismatch samples of CI land between 38.05 and 40.86 MHz (sigma 0.98 MHz). `make mismatch` on the same circuits puts 4 of 30 samples at tt below 38 MHz (36.78 to 40.86 MHz, sigma 1.09 MHz). The passives now track: the replica against the filter moves by 0.1% over the MIM corner and by 0.006% over the resistor corner. The transistor corners do not yet: the replica runs about 5% slow against the filter at ss_cold and about 2% fast at ff_hot, so the cutoff misses at ss_cold (42.05 MHz) and ff_hot_low (37.63 MHz).
+The calibration is centred at tt (40.17 MHz), and the calibrated cutoff lies within 39.21 to 40.46 MHz at the six corners and within 39.57 to 41.16 MHz at the four crossings of `make crossings` (commit cdec7f1). The replica tracks the filter within 1% at five corners and runs 2.2% fast at ff_hot. The ten mismatch samples of CI land between 37.98 and 41.25 MHz (sigma 0.91 MHz), one of them 0.02 MHz below 38 MHz; `make mismatch` puts 2 of 30 samples at tt below 38 MHz (37.91 to 41.25 MHz, sigma 0.98 MHz) and all 10 at ff_hot_low within 38 to 42 MHz.
 
 `signoff/pending` lists every open item with its reason. The model, the logic's own bench, its Icarus reset test and its flow are not built yet. The drawn integrator passes its own configuration (`signoff/integrator.toml`: DRC in KLayout and Magic, LVS, and its CMFB margin on the extracted cell at every corner).
 
@@ -95,4 +95,4 @@ After reset the code is 10000. The logic leaves reset through a two-flop synchro
 
 ## Run time
 
-The `.ci/run` of efe47b4 named above took 1088 s of wall time on 8 cores, of which `signoff run signoff/integrator.toml` took 43 s and `signoff run signoff/soutra.toml` 1027 s. One calibrate bench takes 222 to 243 s of ngspice CPU per corner with the merged extraction; with one transistor a finger, as Magic extracts it, its transient alone took about 9 minutes. The run on two cores (`taskset -c 0,1`) that the design review asks for was not made, for lack of time. The eight-core run kept most cores busy for most of its 18 minutes, so two cores would take over an hour; that is an estimate, not a measurement.
+The `.ci/run` of cdec7f1 named above, on two cores (`taskset -c 0,1`), took 3643 s of wall time, of which `signoff run signoff/integrator.toml` took 75 s and `signoff run signoff/soutra.toml` 3552 s. It was not run on eight cores; the last eight-core run, of commit 0f0a39e with one integrator fewer and a shorter logic sequence, took 896 s. One calibrate bench takes about 180 to 250 s of ngspice CPU per corner with the merged extraction; with one transistor a finger, as Magic extracts it, its transient alone took about 9 minutes.

@@ -44,9 +44,9 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **Linear DAC could not meet both the span and the 3% step.** A linear array that spans ±35% at tt steps by more than 3% near the lowest landing code (ff_cold, low MIM). Above code 15 each LSB adds a quarter unit more, which keeps every step near the landing codes between 1.8% and 2.9%.
 
-**Reference loop start-up of 764 ns.** The loop's sink had to slew about 10 pF of array gates. A start-up kick pulls the array gate lines down until the reference generator conducts, which brings vtune within 0.1% in 218 ns. The logic now waits twelve periods, not eight, before the first trial.
+**Reference loop start-up of 764 ns.** The loop's sink had to slew about 10 pF of array gates. A start-up kick pulls the array gate lines down until the reference generator conducts, which brings vtune within 0.1% in 218 ns. The logic then waited twelve periods, not eight, before the first trial (nineteen now; see the first trial below).
 
-**Comparator decision longer than one period.** The falling decision takes 19 to 24 ns after a 402 mV ramp, so the logic holds the capacitors for two periods before the synchroniser samples the comparator.
+**Comparator decision longer than one period.** The falling decision takes 19 to 24 ns after a 402 mV ramp, so the logic held the capacitors for two periods before the synchroniser sampled the comparator. With the two-period ramp the comparator joins the capacitors at the ramp's end and is read 1.5 periods later (30 ns, the row's limit).
 
 **Calibration 3.5% high at every corner after the DAC change.** The new DAC moved the replica's trim, and the search landed at 41.3 MHz at tt. The replica MIM was retrimmed from 11.65 to 10.95 um with the `ramp` bench, after which the whole circuit calibrates to 39.18 to 40.40 MHz at the four corners. The `ramp` bench later turned out to open its window 68 ns after cal_en rose, before vtune had settled from the calibration path switching on. It now opens the window twelve periods after cal_en, as the logic does. Read that way at tt (`signoff sim signoff/soutra.toml ramp --corner tt`, run on the circuits of commit e4a3518 with this bench), the replica's zero crossing sits at code 14.47 and the filter's 40 MHz code at 15.77, a tracking error of -3.1%. That agrees with the whole circuit landing at 39.18 MHz at tt. A C_rep about 3% larger would centre tt at 40 MHz; it is not made yet, because it needs the corner and mismatch runs again.
 
