@@ -95,4 +95,4 @@ After reset the code is 10000. The logic leaves reset through a two-flop synchro
 
 ## Run time
 
-The `.ci/run` of cdec7f1 named above, on two cores (`taskset -c 0,1`), took 3643 s of wall time, of which `signoff run signoff/integrator.toml` took 75 s and `signoff run signoff/soutra.toml` 3552 s. It was not run on eight cores; the last eight-core run, of commit 0f0a39e with one integrator fewer and a shorter logic sequence, took 896 s. One calibrate bench takes about 180 to 250 s of ngspice CPU per corner with the merged extraction; with one transistor a finger, as Magic extracts it, its transient alone took about 9 minutes.
+The `.ci/run` of cdec7f1 named above, on two cores (`taskset -c 0,1`), took 3643 s of wall time, of which `signoff run signoff/integrator.toml` took 75 s and `signoff run signoff/soutra.toml` 3552 s. The `.ci/run` of 0f713a0, which changes only documents and open-item rows without a colon, on a clean clone on eight cores took 903 s (integrator 22 s, whole circuit 869 s) and gave the same verdicts and figures. One calibrate bench takes about 180 to 250 s of ngspice CPU per corner with the merged extraction; with one transistor a finger, as Magic extracts it, its transient alone took about 9 minutes.
