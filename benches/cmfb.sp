@@ -22,7 +22,7 @@ rd3 d3s d3 1k
 rd2 d2s d2 1k
 rd1 d1s d1 1k
 rd0 d0s d0 1k
-xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
+xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 cwtune vtune vss 50f
 * common-mode servo, which sets the integrators' CMFB reference as in the top level
 xcmsense vdd vss vrefc vtune vcn vcp vbn cmv cmsense
@@ -102,13 +102,13 @@ rd3r d3sr d3r 1k
 rd2r d2sr d2r 1k
 rd1r d1sr d1r 1k
 rd0r d0sr d0r 1k
-xdacr vdd 0 vbpr vcpr vrefr d4r d3r d2r d1r d0r pdr vtuner vtunerr dac
-cwtuner vtuner 0 50f
+xdacr vdd 0 vbpr vcpr vrefr d4r d3r d2r d1r d0r pdr vtunef dac
+cwtunef vtunef 0 50f
 vipr inpsr 0 0.9
 vinr innsr 0 0.9
 ripr inpsr inpr 50
 rinr innsr innr 50
-xref vdd 0 inpr innr outpr outnr vrefr vtuner vcnr vcpr vbnr filter
+xref vdd 0 inpr innr outpr outnr vrefr vtunef vcnr vcpr vbnr filter
 cloadpr outpr 0 0.3p
 cloadnr outnr 0 0.3p
 

@@ -14,7 +14,7 @@ vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
-xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
+xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 cwtune vtune 0 50f
 
 * the sensing integrator and the servo as the top level connects them, with the loop broken at

@@ -22,7 +22,7 @@ vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
-xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
+xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 cwtune vtune 0 50f
 
 * integrator with outputs held at vref, driven at 50 mV per side
@@ -49,7 +49,7 @@ iirefl vdd irefl 20u
 rirefl irefl 0 5meg
 cirefl irefl 0 0.5p
 xbiasl vdd 0 irefl pd vbnl vbpl vcnl vcpl bias
-xdacl vdd 0 vbpl vcpl vrefl d4 d3 d2 d1 d0 pd vtunel vtunerl dac
+xdacl vdd 0 vbpl vcpl vrefl d4 d3 d2 d1 d0 pd vtunel dac
 cwtunel vtunel 0 50f
 vipl inpsl 0 0.9
 vinl innsl 0 0.9

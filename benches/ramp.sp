@@ -21,9 +21,8 @@ vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
-xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
-cwtune vtune 0 50f
-cwtuner vtuner 0 10f
+xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
+cwtune vtune 0 60f
 
 * filter at the same code, 50 ohm sources and the sampler load
 vinp sinp 0 dc 0.9 ac 0.5
@@ -49,15 +48,10 @@ rchop chop0 chop 100
 vwin win0 0 pwl(0 0 {tstep-tclk/2} 0 {tstep-tclk/2+edge} {vdd} {tstep+1.5*tclk} {vdd} {tstep+1.5*tclk+edge} 0)
 rwin win0 win 100
 
-* replica on its own line, as in the top level
+* replica on the filter's tuning line, as in the top level
 xladder vdd 0 vref vbn cal_en vsp vsn vpp vpn ladder
-xrep vdd 0 vtuner vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
+xrep vdd 0 vtune vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
 xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
-
-* second replica on the filter's own line, which the trim compares against
-xladder2 vdd 0 vref vbn cal_en vsp2 vsn2 vpp2 vpn2 ladder
-xrep2 vdd 0 vtune vcn vbn vref vsp2 vsn2 vpp2 vpn2 pre step chop win cal_en outp2 outn2 cmpp2 cmpn2 replica
-xcmp2 vdd 0 cmpp2 cmpn2 vbn cal_en cmp2 comparator
 
 .control
 * sweep vectors live in the constant plot, so they outlast each analysis
@@ -73,8 +67,9 @@ let low = 0
 let trial = 0
 let base = 0
 let code40 = 0
+let rlow = 0
 
-save v(foutp) v(foutn) v(finp) v(finn) v(outp) v(outn) v(vpp) v(vpn) v(outp2) v(outn2) v(vpp2) v(vpn2) v(vtune) v(vtuner)
+save v(foutp) v(foutn) v(finp) v(finn) v(outp) v(outn) v(vpp) v(vpn) v(vtune)
 
 * filter cutoff at code 16
 ac dec 200 1meg 200meg
@@ -88,21 +83,14 @@ print fc_mhz fc_err_pct
 * replica ramp over one window
 tran 10p 345n 0 20p
 meas tran vtune_v find v(vtune) at=299n
-meas tran vtuner_v find v(vtuner) at=299n
 let tap = v(vpp) - v(vpn)
 let ramp = v(outn) - v(outp)
-let tap2 = v(vpp2) - v(vpn2)
-let ramp2 = v(outn2) - v(outp2)
 meas tran thr find tap at=299.8n
 meas tran start find ramp at=299.8n
 meas tran stop find ramp at=340.1n
-meas tran thr2 find tap2 at=299.8n
-meas tran start2 find ramp2 at=299.8n
-meas tran stop2 find ramp2 at=340.1n
 let ramp_err_pct = (start - stop - thr)/thr*100
-let ramp_vtune_err_pct = (start2 - stop2 - thr2)/thr2*100
-let trim_err_pct = ramp_vtune_err_pct - ac1.fc_err_pct
-print vtune_v vtuner_v ramp_err_pct ramp_vtune_err_pct trim_err_pct
+let trim_err_pct = ramp_err_pct - ac1.fc_err_pct
+print vtune_v ramp_err_pct trim_err_pct
 
 * filter cutoff at every code
 let code = 0
@@ -135,10 +123,14 @@ while code < 31
 end
 let code40 = low + (40e6 - fcs[low])/(fcs[low+1] - fcs[low])
 
-* replica on the filter's line at both codes
+* replica at the two codes around the filter's 40 MHz code plus half a code
+let rlow = floor(code40 + 0.5)
+if rlow > 30
+  let rlow = 30
+end
 let trial = 0
 while trial < 2
-  let code = low + trial
+  let code = rlow + trial
   let b4 = vddc*(floor(code/16) - 2*floor(code/32))
   let b3 = vddc*(floor(code/8) - 2*floor(code/16))
   let b2 = vddc*(floor(code/4) - 2*floor(code/8))
@@ -150,25 +142,26 @@ while trial < 2
   alter vd1 dc=$&b1
   alter vd0 dc=$&b0
   tran 10p 345n 0 20p
-  let tap2 = v(vpp2) - v(vpn2)
-  let ramp2 = v(outn2) - v(outp2)
-  meas tran sthr find tap2 at=299.8n
-  meas tran sstart find ramp2 at=299.8n
-  meas tran sstop find ramp2 at=340.1n
+  let tap = v(vpp) - v(vpn)
+  let ramp = v(outn) - v(outp)
+  meas tran sthr find tap at=299.8n
+  meas tran sstart find ramp at=299.8n
+  meas tran sstop find ramp at=340.1n
   let errs[trial] = (sstart - sstop - sthr)/sthr*100
   let trial = trial + 1
 end
 
-* crossing code and the cutoff it implies
-let code_zero = low + errs[0]/(errs[0] - errs[1])
-let base = floor(code_zero)
+* crossing code less the half code that centres the search, and the cutoff it implies
+let code_zero = rlow + errs[0]/(errs[0] - errs[1])
+let code_centre = code_zero - 0.5
+let base = floor(code_centre)
 if base < 0
   let base = 0
 end
 if base > 30
   let base = 30
 end
-let fc_zero = fcs[base] + (code_zero - base)*(fcs[base+1] - fcs[base])
+let fc_zero = fcs[base] + (code_centre - base)*(fcs[base+1] - fcs[base])
 let ramp_low_err_pct = errs[0]
 let ramp_high_err_pct = errs[1]
 let tracking_err_pct = (fc_zero/40e6 - 1)*100

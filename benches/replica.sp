@@ -17,9 +17,10 @@ vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
-xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
-cwtune vtune 0 50f
-cwtuner vtuner 0 10f
+xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
+cwtune vtune 0 60f
+* gate load of the filter and the servo's sensing integrators on the tuning line
+cfilter vtune 0 0.53p
 
 * logic levels inside the ramp (win high, pre low), chop set by the control section
 ven en0 0 {vdd}
@@ -35,7 +36,7 @@ rwin win0 win 100
 
 * ladder, replica and its comparator
 xladder vdd 0 vref vbn cal_en vsp vsn vpp vpn ladder
-xrep vdd 0 vtuner vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
+xrep vdd 0 vtune vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
 xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
 
 * window state at DC

@@ -26,7 +26,7 @@ ccmp cmp 0 5f
 .ends
 
 * pd falls with the supply up
-* cal_en is held high in the three cases that the row judges, so vtuner starts with the loop.
+* cal_en is held high in the three cases that the row judges, so the replica loads vtune from the start.
 vsuppd vddpd 0 {vdd}
 vrefpd vrefpd 0 0.9
 iirefpd vddpd irefpd 20u
@@ -70,42 +70,30 @@ vcallogic callogic 0 pwl(0 0 {tcal} 0 {tcal+edge} {vdd})
 xlogic vddlogic vreflogic ireflogic pdlogic callogic rig
 
 .control
-save v(xpd.xdut.vtune) v(xpd.xdut.vtuner) v(xslow.xdut.vtune) v(xslow.xdut.vtuner) v(xfast.xdut.vtune) v(xfast.xdut.vtuner) v(xlogic.xdut.vtune) v(xlogic.xdut.vtuner)
+save v(xpd.xdut.vtune) v(xslow.xdut.vtune) v(xfast.xdut.vtune) v(xlogic.xdut.vtune)
 tran 0.1n 3u 0 2n
 
 * final values, and the same 600 ns earlier
 meas tran tune_pd avg v(xpd.xdut.vtune) from=2.6u to=3u
-meas tran tuner_pd avg v(xpd.xdut.vtuner) from=2.6u to=3u
 meas tran tune_slow avg v(xslow.xdut.vtune) from=2.6u to=3u
-meas tran tuner_slow avg v(xslow.xdut.vtuner) from=2.6u to=3u
 meas tran tune_fast avg v(xfast.xdut.vtune) from=2.6u to=3u
-meas tran tuner_fast avg v(xfast.xdut.vtuner) from=2.6u to=3u
 meas tran tune_logic avg v(xlogic.xdut.vtune) from=2.6u to=3u
-meas tran tuner_logic avg v(xlogic.xdut.vtuner) from=2.6u to=3u
 meas tran tune_pd_early avg v(xpd.xdut.vtune) from=2u to=2.4u
-meas tran tuner_pd_early avg v(xpd.xdut.vtuner) from=2u to=2.4u
 let vtune_v = tune_pd
-let vtuner_v = tuner_pd
-print vtune_v vtuner_v
+print vtune_v
 
 * check that every case ended in one live operating point
 * Lines near ground mean that the reference loop never left its zero-current state. Values
 * that still move, or that differ between the cases, are not final.
-let finals = vector(8)
+let finals = vector(4)
 let finals[0] = tune_pd
-let finals[1] = tuner_pd
-let finals[2] = tune_slow
-let finals[3] = tuner_slow
-let finals[4] = tune_fast
-let finals[5] = tuner_fast
-let finals[6] = tune_logic
-let finals[7] = tuner_logic
+let finals[1] = tune_slow
+let finals[2] = tune_fast
+let finals[3] = tune_logic
 let lowest_final_v = vecmin(finals)
-let spreads = vector(4)
+let spreads = vector(2)
 let spreads[0] = abs(tune_slow/tune_pd - 1) + abs(tune_fast/tune_pd - 1) + abs(tune_logic/tune_pd - 1)
-let spreads[1] = abs(tuner_slow/tuner_pd - 1) + abs(tuner_fast/tuner_pd - 1) + abs(tuner_logic/tuner_pd - 1)
-let spreads[2] = abs(tune_pd_early/tune_pd - 1)
-let spreads[3] = abs(tuner_pd_early/tuner_pd - 1)
+let spreads[1] = abs(tune_pd_early/tune_pd - 1)
 let final_spread_pct = 100*vecmax(spreads)
 print lowest_final_v final_spread_pct
 let live = 0
@@ -118,25 +106,17 @@ if live < 1
   echo "no live final operating point, so no settling time"
 end
 
-* last time either line is 1% from its final value, after each start
+* last time vtune is 1% from its final value, after each start
 * A measure that finds no crossing keeps the value set before it, so each starts below zero.
 let last_pd = -1
 let last_slow = -1
 let last_fast = -1
 let last_logic = -1
 if live > 0
-  let err_tune = abs(v(xpd.xdut.vtune)/tune_pd - 1)
-  let err_tuner = abs(v(xpd.xdut.vtuner)/tuner_pd - 1)
-  let err_pd = (err_tune + err_tuner + abs(err_tune - err_tuner))/2
-  let err_tune = abs(v(xslow.xdut.vtune)/tune_slow - 1)
-  let err_tuner = abs(v(xslow.xdut.vtuner)/tuner_slow - 1)
-  let err_slow = (err_tune + err_tuner + abs(err_tune - err_tuner))/2
-  let err_tune = abs(v(xfast.xdut.vtune)/tune_fast - 1)
-  let err_tuner = abs(v(xfast.xdut.vtuner)/tuner_fast - 1)
-  let err_fast = (err_tune + err_tuner + abs(err_tune - err_tuner))/2
-  let err_tune = abs(v(xlogic.xdut.vtune)/tune_logic - 1)
-  let err_tuner = abs(v(xlogic.xdut.vtuner)/tuner_logic - 1)
-  let err_logic = (err_tune + err_tuner + abs(err_tune - err_tuner))/2
+  let err_pd = abs(v(xpd.xdut.vtune)/tune_pd - 1)
+  let err_slow = abs(v(xslow.xdut.vtune)/tune_slow - 1)
+  let err_fast = abs(v(xfast.xdut.vtune)/tune_fast - 1)
+  let err_logic = abs(v(xlogic.xdut.vtune)/tune_logic - 1)
   meas tran last_pd when err_pd=0.01 cross=last
   meas tran last_slow when err_slow=0.01 cross=last
   meas tran last_fast when err_fast=0.01 cross=last

@@ -33,9 +33,8 @@ rd3 d3s d3 1k
 rd2 d2s d2 1k
 rd1 d1s d1 1k
 rd0 d0s d0 1k
-xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
-cwtune vtune 0 50f
-cwtuner vtuner 0 20f
+xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
+cwtune vtune 0 60f
 
 * one integrator, outputs held at vref to read the short-circuit transconductance
 vip inps 0 dc 0.9 ac 0.5
@@ -46,15 +45,17 @@ vop outp 0 0.9
 von outn 0 0.9
 xint vdd 0 inp inn outp outn vref vtune vcn vcp vbn integrator
 
-* the other three filter integrators and the replica as loads on the tuning lines
-* One integrator stands for the replica, whose half-scale OTA loads vtuner less.
+* the other three filter integrators and the replica as loads on the tuning line
+* One integrator stands for the replica, whose half-scale OTA loads vtune less.
 vlo lo 0 0.9
 xload1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload3 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloadr vdd 0 lo lo lo lo vref vtuner vcn vcp vbn integrator
-* the common-mode servo's sensing integrator on vtune
-xloads vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
+xloadr vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
+* the common-mode servo's three sensing integrators on vtune
+xloads1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
+xloads2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
+xloads3 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 
 .options savecurrents=0
 .control
@@ -65,7 +66,6 @@ let vsup = op1.v(vdd)
 let target = 355e-6*op1.v(mimratio)
 let gmv = vector(32)*0
 let vtv = vector(32)*0
-let vrv = vector(32)*0
 let mgv = vector(32)*0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   * set the code pins
@@ -82,10 +82,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter vd3 dc = $&l3
   alter vd4 dc = $&l4
 
-  * read vtune, vtuner and the base cell margin, source or cascode
+  * read vtune and the base cell margin, source or cascode
   op
   let const.vtv[$c] = v(vtune)
-  let const.vrv[$c] = v(vtuner)
   let mk = v(xdac.cbt) - v(vtune) - @m.xdac.xmbkt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let mu = v(vdd) - v(xdac.cbt) - @m.xdac.xmbt.msky130_fd_pr__pfet_01v8[vdsat]
   let const.mgv[$c] = 1000*mk
@@ -158,14 +157,12 @@ while j <= landing + 1
 end
 print mim_ratio target_us target_code landing_step_pct
 
-* step the code 15 to 16 and back, read both lines 40 ns after each edge
+* step the code 15 to 16 and back, read vtune 40 ns after each edge
 tran 0.05n 140n 0 0.05n
-linearize v(vtune) v(vtuner)
-let errs = vector(4)*0
+linearize v(vtune)
+let errs = vector(2)*0
 let errs[0] = abs(v(vtune)[1200] - const.vtv[16])/const.vtv[16]
 let errs[1] = abs(v(vtune)[2800] - const.vtv[15])/const.vtv[15]
-let errs[2] = abs(v(vtuner)[1200] - const.vrv[16])/const.vrv[16]
-let errs[3] = abs(v(vtuner)[2800] - const.vrv[15])/const.vrv[15]
 let settle_pct = 100*vecmax(errs)
 print settle_pct
 .endc

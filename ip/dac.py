@@ -8,8 +8,7 @@ from pathlib import Path
 BASE_CELLS = 57                 # base cells of the vtune array
 SINK_SOURCE_WIDTH = 1.37        # fixed sink source width at vbp, trimmed for the lower vcp
 DIVIDER_UNITS = 10              # divider units, one on top
-# Units are 2.4/2, four times the area of 1.2/1, because the two arrays'
-# mismatch lands directly in the cutoff.
+# Units are 2.4/2, four times the area of 1.2/1, for matched binary steps.
 UNIT_FINGERS = 4                # fingers of 0.6 um per unit cell
 UNIT_LENGTH = 2                 # unit cell length
 CASCODE_FINGERS = 1             # cascode fingers of 0.6 um per unit
@@ -59,7 +58,7 @@ def unit_parts(units):
 
 lines = []
 lines.append('* Tuning DAC, typed out by ip/dac.py')
-lines.append('.subckt dac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner')
+lines.append('.subckt dac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune')
 lines.append('')
 lines.append('* bit and power-down drivers')
 for bit in range(5):
@@ -155,21 +154,16 @@ def current_cell(name, drain, output, units, unit_gate):
                       cascode_fingers, True))
 
 
-def array(side, output, base, half, unit_gate):
+def array(side, output, base, unit_gate):
     lines.append(f'* {output} array, base and binary cells')
     lines.append(pmos(f'xmb{side}', f'cb{side}', unit_gate, 'vdd', finger_width(base, UNIT_FINGERS), UNIT_LENGTH,
                       base * UNIT_FINGERS))
     lines.append(pmos(f'xmbk{side}', output, CASCODE_GATE, f'cb{side}', round(0.6 * base * CASCODE_FINGERS, 2),
                       CASCODE_LENGTH, int(base * CASCODE_FINGERS), True))
-    if half:
-        lines.append('* base less half an lsb')
-        current_cell(f'h{side}', f'ch{side}', output, 0.5, unit_gate)
     for bit in range(5):
         units = 2 ** bit
         if UPPER_STEPS and bit == 4:
             units += 0.25 * UPPER_STEPS
-            if half:
-                units -= 0.125 * UPPER_STEPS
         current_cell(f'{side}{bit}', f'c{side}{bit}', f's{side}{bit}', units, unit_gate)
         lines.append(pmos(f'xmso{side}{bit}', output, f'db{bit}', f's{side}{bit}', 1, 0.35, 1, True))
         lines.append(pmos(f'xmsd{side}{bit}', 'vss', f'd{bit}', f's{side}{bit}', 1, 0.35, 1, True))
@@ -189,7 +183,7 @@ def array(side, output, base, half, unit_gate):
 def generator(side, output):
     lines.append(f'* {output} generator, half-scale ota half')
     lines.append('* Input and triode are series-parallel copies of the w=8 and w=3 devices, four')
-    lines.append('* times their area: the two generators\' threshold mismatch lands directly in the cutoff.')
+    lines.append('* times their area, for a smaller uncalibrated spread.')
     lines.append(nmos(f'xmgc{side}', output, GENERATOR_CASCODE_GATE, f'gd{side}', 12, 0.25, 3, True))
     lines.append(nmos(f'xmg{side}', f'gd{side}', 'vref', f'gi{side}', 16, 0.5, 4))
     lines.append(nmos(f'xmgi{side}', f'gi{side}', 'vref', f'gs{side}', 16, 0.5, 4))
@@ -200,10 +194,8 @@ def generator(side, output):
     lines.append('')
 
 
-array('t', 'vtune', BASE_CELLS, False, 'vp')
+array('t', 'vtune', BASE_CELLS, 'vp')
 generator('t', 'vtune')
-array('r', 'vtuner', BASE_CELLS - 1, True, 'vp')
-generator('r', 'vtuner')
 
 lines.append('* wire loads (estimated, remove when drawn)')
 lines.append('cwvp vp vss 20f')

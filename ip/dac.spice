@@ -1,5 +1,5 @@
 * Tuning DAC, typed out by ip/dac.py
-.subckt dac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner
+.subckt dac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune
 
 * bit and power-down drivers
 xmip0 db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -131,7 +131,7 @@ xmsddt3 vss d4 set3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0
 
 * vtune generator, half-scale ota half
 * Input and triode are series-parallel copies of the w=8 and w=3 devices, four
-* times their area: the two generators' threshold mismatch lands directly in the cutoff.
+* times their area, for a smaller uncalibrated spread.
 xmgct vtune vcl gdt vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xmgt gdt vref git vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xmgit git vref gst vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
@@ -140,72 +140,6 @@ xmgut0 gmt0 vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87
 xmgtt1 gst vtune gmt1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmgut1 gmt1 vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpdt vtune pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* vtuner array, base and binary cells
-xmbr cbr vp vdd vdd sky130_fd_pr__pfet_01v8 w=134.4 l=2 nf=224 ad=38.976 as=38.976 pd=398.72 ps=398.72
-xmbkr vtuner vcd cbr vdd sky130_fd_pr__pfet_01v8_lvt w=33.6 l=0.5 nf=56 ad=9.744 as=9.744 pd=99.68 ps=99.68
-* base less half an lsb
-xmuhr chr vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmkhr vtuner vcd chr vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmur0 cr0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=2 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
-xmkr0 sr0 vcd cr0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmsor0 vtuner db0 sr0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsdr0 vss d0 sr0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmur1 cr1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
-xmkr1 sr1 vcd cr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
-xmsor1 vtuner db1 sr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsdr1 vss d1 sr1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmur2 cr2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=2 nf=16 ad=2.784 as=2.784 pd=28.48 ps=28.48
-xmkr2 sr2 vcd cr2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
-xmsor2 vtuner db2 sr2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsdr2 vss d2 sr2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmur3 cr3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=2 nf=32 ad=5.568 as=5.568 pd=56.96 ps=56.96
-xmkr3 sr3 vcd cr3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.5 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
-xmsor3 vtuner db3 sr3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsdr3 vss d3 sr3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmur4 cr4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=2 nf=64 ad=11.136 as=11.136 pd=113.92 ps=113.92
-xmur4f cr4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmkr4 sr4 vcd cr4 vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.5 nf=16 ad=2.784 as=2.784 pd=28.48 ps=28.48
-xmsor4 vtuner db4 sr4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsdr4 vss d4 sr4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* upper half steps, on when d4 and the bit are both high
-* A quarter unit per lsb above code 15 keeps every step near 2 to 3% of gm.
-xmuer0 cer0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmker0 ser0 vcd cer0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmsoer0 ter0 db0 ser0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsoor0 vtuner db4 ter0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsder0 vss d0 ser0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsddr0 vss d4 ser0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmuer1 cer1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmker1 ser1 vcd cer1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmsoer1 ter1 db1 ser1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsoor1 vtuner db4 ter1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsder1 vss d1 ser1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsddr1 vss d4 ser1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmuer2 cer2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=2 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
-xmker2 ser2 vcd cer2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmsoer2 ter2 db2 ser2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsoor2 vtuner db4 ter2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsder2 vss d2 ser2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsddr2 vss d4 ser2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmuer3 cer3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=2 nf=8 ad=1.392 as=1.392 pd=14.24 ps=14.24
-xmker3 ser3 vcd cer3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
-xmsoer3 ter3 db3 ser3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsoor3 vtuner db4 ter3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsder3 vss d3 ser3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsddr3 vss d4 ser3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* vtuner generator, half-scale ota half
-* Input and triode are series-parallel copies of the w=8 and w=3 devices, four
-* times their area: the two generators' threshold mismatch lands directly in the cutoff.
-xmgcr vtuner vcl gdr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmgr gdr vref gir vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xmgir gir vref gsr vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xmgtr0 gsr vtuner gmr0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmgur0 gmr0 vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmgtr1 gsr vtuner gmr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmgur1 gmr1 vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpdr vtuner pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads (estimated, remove when drawn)
 cwvp vp vss 20f

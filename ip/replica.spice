@@ -74,7 +74,7 @@ xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.7
 xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=7.02 ps=7.02
 .ends replica_tgs
 
-.subckt replica vdd vss vtuner vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn
+.subckt replica vdd vss vtune vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn
 
 * control decode
 xi_en vdd vss cal_en cal_enb replica_inv
@@ -124,11 +124,11 @@ xt_ibx vdd vss inp inb chopd chopb replica_tgw
 * w=3 device sits in another model bin, and its conductance ratio to w=6 moved
 * the replica's gm against the filter's by 6 % over the corners.
 xmia ia ina sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xmta sa vtuner ma vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xmta2 ma vtuner vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmta sa vtune ma vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmta2 ma vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xmib ib inb sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xmtb sb vtuner mb vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xmtb2 mb vtuner vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtb sb vtune mb vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtb2 mb vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * cross-coupled caps cancel input cgd
 xka ia inb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
@@ -172,11 +172,11 @@ xslbx qa chopb lb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * Always-on copies of the chopper switches carry the sum current, so node a
 * sees the same switch drops as the branches it mirrors into.
 xmra dr ina sra vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrta sra vtuner mra vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrta2 mra vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrta sra vtune mra vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrta2 mra vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrb dr inb srb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrtb srb vtuner mrb vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrtb2 mrb vtuner vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrtb srb vtune mrb vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrtb2 mrb vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsd dr vdd drs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrc nodea vcnr drs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
 xmd ld nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
@@ -205,7 +205,7 @@ xt_prebn vdd vss vpp ob pre preb replica_tg
 * replica capacitors
 * c_rep is built from the filter's 4.5 um unit plate, and its fixed share (the ota and switch
 * junctions and the MOS capacitor) is the same fraction as the filter's, so the MIM corner and
-* its edge term move the replica and the filter alike. The 2.9 um plates and the MOS capacitor's
+* its edge term move the replica and the filter alike. The 3.55 um plates and the MOS capacitor's
 * length set the centre at typical, on the whole circuit.
 xc_mimp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -226,8 +226,8 @@ xc_mimn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * trim plates, set on the whole circuit at typical
-xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
-xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 * Low-Vt gates stay inverted down to the lower threshold tap at ss_cold.
 xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=7.16 ps=7.16

@@ -15,7 +15,7 @@ xbufcal cal_en vss vss vdd vdd cal_en_b sky130_fd_sc_hd__buf_2
 
 * bias and tuning
 xbias vdd vss iref pd vbn vbp vcn vcp bias
-xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune vtuner dac
+xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 
 * signal path
 * The integrators' CMFB reference is vrefc, which the servo moves until a fifth integrator's
@@ -25,13 +25,14 @@ xcmsense vdd vss vrefc vtune vcn vcp vbn cmv cmsense
 xservo vdd vss vref cmv vbn pd vrefc cmservo
 
 * calibration path
+* The replica runs on the filter's own tuning line, so no second generator's mismatch
+* comes between them. Its capacitor is half a code larger, which centres the search.
 xladder vdd vss vref vbn cal_en_b vsp vsn vpp vpn ladder
-xreplica vdd vss vtuner vcn vbn vref vsp vsn vpp vpn pre_b step_b chop_b win_b cal_en_b rampp rampn cmpp cmpn replica
+xreplica vdd vss vtune vcn vbn vref vsp vsn vpp vpn pre_b step_b chop_b win_b cal_en_b rampp rampn cmpp cmpn replica
 xcomparator vdd vss cmpp cmpn vbn cal_en_b cmp comparator
 
 * wire loads (estimated, remove when drawn)
-cwtune vtune vss 50f
-cwtuner vtuner vss 10f
+cwtune vtune vss 60f
 cwbn vbn vss 30f
 cwcn vcn vss 30f
 cwcp vcp vss 30f

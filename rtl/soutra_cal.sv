@@ -59,7 +59,7 @@ module soutra_cal #(
     always_comb begin
         case (state)
             // The bias starts when pd falls, so the synchroniser's cycles count toward the wait.
-            // The tuning reference loop takes about 400 ns to bring vtuner within 0.5 mV, and the
+            // The tuning reference loop takes about 400 ns to bring vtune within 0.5 mV, and the
             // first trial decides the MSB, so the ramp waits until then.
             SETTLE:    limit = 5'(SETTLE_CYCLES - RESET_STAGES - 1);
             PRECHARGE: limit = 5'(PRECHARGE_CYCLES - 1);

@@ -52,7 +52,7 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **Replica-to-filter mismatch of about 3% sigma.** Over ten samples at tt the calibrated cutoff first spread with a sigma of 1.9 MHz, and three samples missed 38 MHz or 42 MHz. Zeroing the threshold mismatch of one device group at a time showed that the two Vtune generators and the two current arrays, which are separate devices for the filter and the replica, set most of the vtune-to-vtuner error. Their area was made four times larger at the same W/L and in the same model bins, which brought the ten samples to 38.32 to 40.37 MHz. The filter's own OTA mismatch (about 2.7%) and the replica's unchopped PMOS cascodes (about 2.2%) are the largest terms left.
 
-**The replica's tuning path could not be switched off cleanly.** The vtuner array and generator (about 53 uA) stay on after done, and every way tried of switching them off with cal_en disturbed vp, the gate line that all the arrays and the reference loop share (scratch transients of the analog top at tt). Pulling the vtuner cascode gates to vdd drove the vtuner sources into triode, and their channel charge dropped vtune 8% for about 300 ns. Cutting the vtuner sources from vp through a transmission gate instead left vtune within 0.65% when cal_en fell, but short lvt devices in that gate leaked 196 uV into vp, and the line, parked at vdd, pulled vp up when it joined again. After a start-up through pd a wide second gate hid that, but a calibration restarted by rst_n alone left vtune and vtuner 3.1% and 3.7% low at the first window, enough to turn the first decision. The vtuner path is therefore left on after done, at a cost of about 0.1 mW, and the documents say so.
+**The replica's tuning path could not be switched off cleanly.** The vtuner array and generator (about 53 uA) stay on after done, and every way tried of switching them off with cal_en disturbed vp, the gate line that all the arrays and the reference loop share (scratch transients of the analog top at tt). Pulling the vtuner cascode gates to vdd drove the vtuner sources into triode, and their channel charge dropped vtune 8% for about 300 ns. Cutting the vtuner sources from vp through a transmission gate instead left vtune within 0.65% when cal_en fell, but short lvt devices in that gate leaked 196 uV into vp, and the line, parked at vdd, pulled vp up when it joined again. After a start-up through pd a wide second gate hid that, but a calibration restarted by rst_n alone left vtune and vtuner 3.1% and 3.7% low at the first window, enough to turn the first decision. The vtuner path was therefore left on after done, at a cost of about 0.1 mW. It has since been removed with the replica's own generator (below).
 
 ## Corners and mismatch
 
@@ -79,6 +79,16 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 **The `cmfb` deck dropped a stable loop.** The deck took a loop gain whose phase at 1 MHz lagged by more than 90 degrees for positive feedback. With the lower vcp the v2 loop's gain at ff_cold rose to 71 dB at 10 kHz, its dominant pole fell below 1 MHz, and the deck gave no margin. A sweep from 10 kHz did not serve, because there the break itself turned the v2 loop's phase to -160 degrees at ss_cold. The deck now checks at 1 MHz that the loop lags rather than leads; the margins are unchanged where the old check passed.
 
 **The extracted integrator was four times slower to simulate.** Magic extracts each finger as its own transistor, 136 in one integrator against 25 in the schematic, and the whole-circuit transient took about 9 minutes of CPU at tt. `layout/reduce.py` merges fingers that share gate, bulk, model, size and both other nets into one transistor with `nf`, and drops shorted dummies, which leaves the 25 transistors and every extracted capacitor. The benches of the whole circuit take that netlist, and the calibrate transient is back to about 4 minutes.
+
+**The replica's own tuning line added its own mismatch.** The replica ran on vtuner, a second array and generator of the DAC that carried half an LSB less current, so that the search's truncation was centred at every code. Mismatch draws on scratch ramp decks at tt (eight seeds, every other group's mismatch switched off with `mult`) gave the two generators and arrays a replica-to-filter sigma of 1.36% on their own, the largest term found. The replica now runs on the filter's vtune, and its capacitor is half a code larger instead (trim plates of 3.55 um from 2.9 um), so the search still lands on the code nearest the filter's 40 MHz code. A ratio centres exactly only at one code, but the held codes lie between 11 and 22 over the corners, where half a step is 1.0 to 1.3% against the 1.17% of code 16. The `ramp` bench now reads the replica's crossing less half a code, and gives -0.007% at tt (`signoff sim signoff/soutra.toml ramp --corner tt` on the working tree of this change). The vtuner path and its power are gone.
+
+**The servo handed its sensing integrator's offset to the whole filter.** After that change one of CI's ten samples at tt calibrated to 42.78 MHz. The replica read the filter 4.8% slow in that sample. A deck that instantiates the analog top first, as the calibrate decks do, keeps the sample's draws, and zeroing one group's mismatch at a time in it moved the tracking error from 4.83% to 3.10% for the servo's sensing integrator and to 3.13% for the four filter integrators together, and to 4.41% for the replica. The DAC, the bias, the ladder and the servo's amplifier moved it by less than 0.05%. The servo moves vrefc until the sensing integrator's outputs sit at vref, so that integrator's random common-mode offset (vrefc sat 18 mV below its nominal value in that sample) moves every integrator of the filter, and none of the replica. Three sensing integrators now share the node, which divides that term by about 1.7 and costs about 1.1 mW (4.23 mW at tt). The ten samples at tt that CI runs then calibrate to 38.08 to 41.46 MHz (`signoff sim signoff/soutra.toml calibrate` on the working tree of this change), and the thirty of `make mismatch` to 38.08 to 41.46 MHz with a sigma of 0.73 MHz and a mean of 39.95 MHz.
+
+**Comparator offset after the charge sharing.** The comparator's input offset has a sigma of 1.89 mV at tt (`signoff sim signoff/soutra.toml comparator --corner tt --samples 10`). It decides on the replica's residual after the capacitors share their charge with its inputs, about 0.58 of the residual at tt, which then shrinks further while its first stage swings and kicks back through the input devices' gate-drain capacitance. A 1% error of the ramp leaves about 2.3 mV at its inputs, so the offset is worth about 0.8% of the cutoff, a third of a code. In one sample it took a ramp that ended 1.75% short for a fast one. Larger input devices do not help, because their capacitance shares the residual away in proportion. It is not mended, and it stays one of the terms of `cutoff_spread`.
+
+**Mismatch samples are redrawn by any change of the device list.** The kit draws each device's mismatch in the order in which ngspice instantiates the devices, so removing the vtuner devices gave every later device of CI's ten samples a new draw. Ten samples before and after a change are therefore two different sets. The replica's move to vtune was judged on 30 samples at tt (38.05 to 42.78 MHz, sigma 1.23 MHz, mean 39.83 MHz, against 37.91 to 41.25 MHz, sigma 0.98 MHz, mean 39.55 MHz before), which do not separate the two sigmas, and on the decks of the two notes above, which keep the draws.
+
+**Scratch decks bin multi-finger devices by total width.** A scratch deck run as `ngspice -b` without signoff's start-up file (which sets `ngbehavior=hsa`) selects a model bin by a device's total width, not its width per finger. The DAC's eight-finger cells of 0.6 um then fall in the 3 to 5 um bin and are evaluated with negative Vsat and Pclm, at 85 times their current. Every scratch run above used the start-up file.
 
 ## Stability
 
