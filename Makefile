@@ -61,5 +61,40 @@ mismatch: setup cosim extract
 	signoff sim benches/crossings.toml calibrate --corner $(WORST_CROSSING) --samples 10 --out build/mismatch/$(WORST_CROSSING) || status=1; \
 	cat build/mismatch/tt/spec/table.md build/mismatch/$(WORST_CROSSING)/spec/table.md; exit $$status
 
+# Calibration logic bench and reset test in Icarus
+# Unlike the signoff bench, a figure above 0 fails the target.
+.PHONY: logic-bench
+logic-bench:
+	$(PYTHON) benches/logic/run.py --strict
+
+# Calibration logic through the kit's OpenROAD flow, in build/flow/
+# The picture is the flow's own routing view, shrunk for the datasheet.
+FLOW_PICTURE ?= doc/flow.png
+.PHONY: flow flow-picture
+flow:
+	$(PYTHON) -m flow.run
+
+flow-picture: flow
+	magick build/flow/reports/sky130hd/soutra_cal/base/final_routing.webp.png -resize 480x480 -colors 64 \
+	    -set comment "made by make flow-picture from the flow's routing view" PNG8:$(FLOW_PICTURE)
+
+# Model: calibration yield over mismatch draws and the search against every code, outside CI
+# Both run the model bench first and read the folder that it leaves in build/model/.
+MODEL_CONFIG ?= signoff/soutra.toml
+MODEL_CORNERS ?= tt,ss_hot,ss_cold,ff_cold,ff_hot,ff_hot_low
+YIELD_DRAWS ?= 2000
+YIELD_PICTURE ?= doc/yield.png
+comma := ,
+.PHONY: yield codes
+yield: setup extract
+	status=0; signoff sim $(MODEL_CONFIG) model --corner tt --out build/model/yield || status=1; \
+	$(PYTHON) -m soutra.model yield build/model/yield/spec/model/tt --draws $(YIELD_DRAWS) --seed 1 \
+	    --png $(YIELD_PICTURE) || status=1; exit $$status
+
+codes: setup extract
+	status=0; signoff sim $(MODEL_CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model/codes || status=1; \
+	$(PYTHON) -m soutra.model codes $(addprefix build/model/codes/spec/model/,$(subst $(comma), ,$(MODEL_CORNERS))) \
+	    || status=1; exit $$status
+
 clean:
 	rm -rf build

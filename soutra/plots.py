@@ -31,6 +31,28 @@ def response(folder, out, label):
     print(f"wrote {out}")
 
 
+def corners(folder, out, label):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    runs = sorted(path for path in folder.iterdir() if (path / "ac_diff.txt").exists() and "_sample_" not in path.name)
+    if not runs:
+        raise SystemExit(f"{folder}: no corner folder holds ac_diff.txt")
+    for run in runs:
+        table = measure.read_wrdata(run / "ac_diff.txt", ["gain"])
+        axis.semilogx(table["scale"], 20 * np.log10(table["gain"]), lw=0.9, label=run.name)
+    freq = np.logspace(5, 9, 400)
+    axis.semilogx(freq, -10 * np.log10(1 + (freq / 40e6) ** 4), "k:", label="Butterworth, 40 MHz")
+    axis.set_xlim(1e6, 3e8)
+    axis.set_ylim(-40, 3)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title(f"Soutra response at the held code, every corner, {label}")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def calibration(folder, out, label, vdd):
     names = ["pinp", "pinn", "outp", "outn", "clk", "rst_n", "done", "code4", "code3", "code2", "code1", "code0", "isupply", "vdd"]
     table = measure.read_wrdata(folder / "tran.txt", names)
@@ -61,9 +83,12 @@ def main():
     parser.add_argument("--label", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--corners", type=Path, help="the calibrate bench's folder, one run folder a corner")
     args = parser.parse_args()
     response(args.folder, args.out / "response.png", args.label)
     calibration(args.folder, args.out / "calibration.png", args.label, args.vdd)
+    if args.corners:
+        corners(args.corners, args.out / "corners.png", args.label)
 
 
 if __name__ == "__main__":

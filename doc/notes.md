@@ -99,3 +99,17 @@ Ten unit plates from the sense node to vss now take the sense ratio to 0.34. The
 The lower loop gain costs common-mode offset. At window opening the loop must take up the replica's common-mode current imbalance (about 3 uA at tt), so from 0.5 ns after the window opens to its end the output common mode now falls by 11 to 21 mV over the five corners, against 5 to 13 mV before (scratch window transients). Little of it reaches the difference. On the same decks the 20 ns ramp moved by at most 0.15% (ff_hot), the `precharge` bench's figures by at most 0.03% (precharged difference) and 0.28% (window drift), and the `drift` bench's sigma over ten samples at tt, with the draws kept paired, from 0.790% to 0.803%. These scratch runs used the ladder of commit e5cb93e, because the new ladder does not settle within the 68 ns that the `precharge` and `drift` benches give it.
 
 **The servo's cell netlist carries the integrator's schematic as well.** `signoff` writes each cell's schematic into the bench netlist with the cells that it instantiates, so `cmsense` brings the integrator's schematic after the extracted integrator, and ngspice warns of the redefinition and keeps the first, extracted, one. The whole-circuit and block benches list the integrator first, so every one of them simulates the extracted cell.
+
+## Calibration logic
+
+**Global placement took a minute on eight threads.** With `NUM_CORES=8` on a shared machine, global placement of the 170-cell block took 37 to 58 s and 126 s of CPU, against under 1 s on two threads, because idle OpenMP threads spin by default and compete with the other jobs. `flow/run.py` sets `OMP_WAIT_POLICY=passive`, after which placement takes about 1 s on eight threads and the whole flow 55 s (`python3 -m flow.run`).
+
+**Hold slack fell below the repair margin after detailed routing.** With `HOLD_SLACK_MARGIN = 0.1`, hold slack was 0.13 ns after global routing and 0.075 ns after detailed routing, on the removal check of the synchronised reset at the fast corner. A margin of 0.2 ns leaves 0.226 ns at the fast corner and 0.784 ns at the slow one, for five more repair buffers (21 against 16).
+
+## Model
+
+**Model cutoff 2% low against the whole circuit.** The model's first fit decks returned the reference current's 5 Mohm source resistance to ground, as the tuning and integrator benches did, while the whole-circuit decks return it to vdd. The bias then carried about 1.8% less current, vtune sat 4.2 mV low at code 16 (0.9673 V against 0.9715 V) and gm was about 1.7% low, so the model's 40 MHz code came out at 16.58 against 15.85 from the `ramp` bench. Every deck now returns it to vdd, the block benches too, and the model's 40 MHz code at tt is 15.95 (`model` bench). The tuning bench then reads gm at code 0 as 0.661 of 355 uS, above the 0.65 of the DAC's span, which `signoff/pending` lists.
+
+**Noise analysis aborted in the integrator fit.** After the DC sweep of the output current the `.noise` operating point did not converge, and a `save` list placed before it left the noise analysis nothing to save. The fit deck now runs the noise first, then the AC and the DC sweep.
+
+**Sweep results lost between analyses.** Vectors first set with `let` after an analysis belong to that analysis's plot and vanish at the next one. The fit and search decks create them in the constant plot before the first analysis. Note also that `ac lin 2` gives one point in ngspice, so the tuning fit asks for three (1, 20.5 and 40 MHz) and reads the first and the last.
