@@ -3,14 +3,13 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from soutra import measure
+from soutra import decks, measure
+from soutra.decks import BenchError, say
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "calibrate"
@@ -33,47 +32,18 @@ CM_BAND = 100e6
 # of a deck; the drawn integrator's devices are renamed by extraction.
 DRAW = re.compile(r"@m\.xdut\.xcomparator\.xm1\.\w+\[delvto\]\s*=\s*(\S+)")
 
-# ngspice lines that void a run
-FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                      r"no such vector|cannot open|unable to open|singular matrix", re.I | re.M)
-
-
 DRAWS = {}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def say(text):
-    print(text, flush=True)
-
-
 def fill(template, values):
-    text = (DECKS / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if leftover := re.findall(r"@[A-Z_0-9]+@", text):
-        raise BenchError(f"{template}: no value for {', '.join(sorted(set(leftover)))}")
-    return text
+    return decks.fill(DECKS, template, values)
 
 
 def run_ngspice(folder, name, deck):
     """Run one deck in the bench folder; returns its CPU seconds and records its draw in DRAWS."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or (found := FAILURES.search(text)):
-        reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
-        raise BenchError(f"ngspice failed on {name}.sp ({reason}); see {log}")
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text, seconds = decks.run_ngspice(folder, name, deck)
     if not (draw := DRAW.search(text)):
-        raise BenchError(f"{name}.sp printed no threshold shift of the comparator input; see {log}")
+        raise BenchError(f"{name}.sp printed no threshold shift of the comparator input; see {folder / name}.log")
     say(f"{name}: ngspice took {seconds:.1f} s of CPU; comparator input threshold shift {float(draw[1]) * 1e3:.4f} mV")
     DRAWS[name] = float(draw[1])
     return seconds

@@ -2,51 +2,24 @@
 
 import math
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from soutra import measure, model
-from soutra.calibrate import FAILURES
+from soutra import decks, measure, model
+from soutra.decks import BenchError, say
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def say(text):
-    print(text, flush=True)
-
-
 def fill(template, values):
-    text = (DECKS / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if leftover := re.findall(r"@[A-Z_0-9]+@", text):
-        raise BenchError(f"{template}: no value for {', '.join(sorted(set(leftover)))}")
-    return text
+    return decks.fill(DECKS, template, values)
 
 
 def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or (found := FAILURES.search(text)):
-        reason = f"exit code {done.returncode}" if done.returncode else found.group(0).strip()
-        raise BenchError(f"ngspice failed on {name}.sp ({reason}); see {log}")
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    seconds = decks.run_ngspice(folder, name, deck)[1]
     say(f"{name}: ngspice took {seconds:.1f} s of CPU")
     return seconds
 
