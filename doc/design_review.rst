@@ -91,7 +91,7 @@ The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by
      - The calibrated cutoff's mismatch sigma was about 2% at tt, with tt at -2% (C2).
      - blocks ``cutoff_mismatch`` at three sigma
      - Per-device gate shifts found the replica's lvt PMOS loads and cascodes largest, with the loads at the edge of triode. vcp is lower, the replica's loads are larger, and the calibration is centred at tt on the whole circuit.
-     - Rows ``cutoff_centre`` (40.17 MHz at tt, met), ``cutoff_mismatch`` (37.98 to 41.25 MHz over ten samples, one sample 0.02 MHz low, open), ``cutoff_spread`` (0.91 MHz against 0.4 MHz, open) and ``replica_drift`` (0.40% against 0.25%, open). ``make mismatch``: see the datasheet.
+     - Rows ``cutoff_centre`` (40.17 MHz at tt, met), ``cutoff_mismatch`` (37.98 to 41.25 MHz over ten samples, one sample 0.02 MHz low), ``cutoff_spread`` (0.91 MHz against 0.4 MHz, open) and ``replica_drift`` (0.40% against 0.25%, open). ``cutoff_mismatch`` is met since rows 11 and 12 below.
    * - 4
      - Nothing showed the start-up of the self-biased reference loop, nor the stability of the replica's CMFB (C3, C4).
      - shows start-up and stability
@@ -111,7 +111,7 @@ The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by
      - The replica's tuning array and generator stay on after done (C5).
      - costs about 0.1 mW
      - Three ways of switching them off each disturbed vp, the gate line that the reference loop and every array share, by up to 8%, or left vtune 3% low after a restart by rst_n. They stay on, and the documents say so.
-     - Row ``power`` (3.22 mW at tt, with the common-mode servo's fifth integrator); ``doc/notes.md`` records the attempts.
+     - Row ``power`` (3.22 mW at tt, with the common-mode servo's fifth integrator); ``doc/notes.md`` records the attempts. The path is gone since row 11, which runs the replica on vtune.
    * - 8
      - ``replica_precharge`` was judged only at tt and ss_hot (C5).
      - hides a failure
@@ -127,3 +127,39 @@ The first cut (commit e5cb93e) was reviewed by running it from a clean clone, by
      - thin stability margin
      - The lower vcp raised the margin, and the ``cmfb`` deck now checks the loop's sign by its lead at 1 MHz, because the v2 loop's gain rose so much that its lag passed 90 degrees there.
      - Row ``cmfb_pm`` at every corner, 53.5 degrees at worst (ff_cold).
+
+Review of the calibration's mismatch
+------------------------------------
+
+These findings came from mismatch draws of the calibrated circuit, after the first cut's repairs. They change the architecture of the plan in two places: the replica runs on the filter's own tuning line, with the search centred by a ratio in its capacitor instead of a half-unit current, and the common-mode servo senses three integrators. Figures come from the ``.ci/run`` of commit b3e2a15 on a clean clone, except where a row names another run. Scratch decks keep every device of a bench and switch one group's mismatch off with the kit's ``mult``; the in-situ decks instantiate the analog top first, as the calibrate decks do, so they keep a sample's draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 11
+     - The replica ran on its own DAC array and generator (vtuner), which carried half an LSB less current to centre the search. On scratch ramp decks at tt (eight seeds) their mismatch alone moved the replica against the filter with a sigma of 1.36%, the largest term found.
+     - blocks ``cutoff_mismatch``
+     - The replica runs on vtune, and its capacitor is half a code larger (trim plates of 3.55 um from 2.9 um). A ratio centres exactly at one code only; between the held codes 11 and 22 half a step is 1.0 to 1.3% against the 1.17% at code 16. The ``ramp`` bench reads the replica's crossing less half a code.
+     - Row ``tracking``: -0.01, 0.28, 0.76, 0.08, -2.43 and -0.30% at tt, ss_hot, ss_cold, ff_cold, ff_hot and ff_hot_low; ff_hot stays open. Row ``cutoff_centre``: 40.17 MHz. The vtuner path of row 7 is gone.
+   * - 12
+     - After row 11, one of CI's ten samples at tt calibrated to 42.78 MHz. The in-situ deck of that sample moved its tracking error from 4.83% to 3.10% with the servo's sensing integrator's mismatch off, and to 3.13% with the four filter integrators' off. The servo moves vrefc until the sensing integrator's outputs sit at vref, so that integrator's random common-mode offset (18 mV in that sample) moves every integrator of the filter and none of the replica.
+     - blocks ``cutoff_mismatch``
+     - Three sensing integrators share the servo's node, which divides the term by about 1.7, at about 1.1 mW.
+     - Row ``cutoff_mismatch``: 38.08 to 41.46 MHz over the ten samples at tt, met. Row ``power``: 4.23 mW at tt, against 5.5 mW. ``make mismatch`` on commit 5aba5ba: 38.08 to 41.46 MHz over thirty samples at tt (sigma 0.73 MHz) and 38.16 to 41.34 MHz over ten at ff_hot_low, all within 38 to 42 MHz.
+   * - 13
+     - The comparator's input offset (1.89 mV sigma at tt, comparator bench, ten samples) acts on the residual after the capacitors share their charge with the comparator's inputs (about 0.68 of it), so it is worth about 0.8% of the cutoff. With the code step's truncation (0.78%) the two give about 0.45 MHz of sigma before any replica-to-filter term.
+     - blocks ``cutoff_spread``
+     - None yet. Larger input devices share the residual away in proportion to their area. An offset-cancelled comparator or a finer step is needed.
+     - Row ``cutoff_spread``: 1.05 MHz over ten samples at tt against 0.4 MHz, open and listed with its attempts.
+   * - 14
+     - The tuning, integrator, ``cmfb`` and ``cmservo`` benches returned the reference current's 5 Mohm source resistance to ground, and the whole circuit to vdd. The bias carried about 1.8% less current in the block benches, whose gm at code 0 then read 0.649 of 355 uS against 0.661 in the whole circuit's condition. The model's first fit showed it (40 MHz code 16.58 against 15.85).
+     - hides a failure
+     - Every bench returns it to vdd.
+     - Row ``tuning_low``: 0.661 at tt against at most 0.65, open and listed. Row ``model_agreement``: 0.11 to 2.40% over the six corners, met.
+

@@ -84,7 +84,7 @@ Each failure met while building the first cut, with its cause and the fix. Figur
 
 **The servo handed its sensing integrator's offset to the whole filter.** After that change one of CI's ten samples at tt calibrated to 42.78 MHz. The replica read the filter 4.8% slow in that sample. A deck that instantiates the analog top first, as the calibrate decks do, keeps the sample's draws, and zeroing one group's mismatch at a time in it moved the tracking error from 4.83% to 3.10% for the servo's sensing integrator and to 3.13% for the four filter integrators together, and to 4.41% for the replica. The DAC, the bias, the ladder and the servo's amplifier moved it by less than 0.05%. The servo moves vrefc until the sensing integrator's outputs sit at vref, so that integrator's random common-mode offset (vrefc sat 18 mV below its nominal value in that sample) moves every integrator of the filter, and none of the replica. Three sensing integrators now share the node, which divides that term by about 1.7 and costs about 1.1 mW (4.23 mW at tt). The ten samples at tt that CI runs then calibrate to 38.08 to 41.46 MHz (`signoff sim signoff/soutra.toml calibrate` on the working tree of this change), and the thirty of `make mismatch` to 38.08 to 41.46 MHz with a sigma of 0.73 MHz and a mean of 39.95 MHz.
 
-**Comparator offset after the charge sharing.** The comparator's input offset has a sigma of 1.89 mV at tt (`signoff sim signoff/soutra.toml comparator --corner tt --samples 10`). It decides on the replica's residual after the capacitors share their charge with its inputs, about 0.58 of the residual at tt, which then shrinks further while its first stage swings and kicks back through the input devices' gate-drain capacitance. A 1% error of the ramp leaves about 2.3 mV at its inputs, so the offset is worth about 0.8% of the cutoff, a third of a code. In one sample it took a ramp that ended 1.75% short for a fast one. Larger input devices do not help, because their capacitance shares the residual away in proportion. It is not mended, and it stays one of the terms of `cutoff_spread`.
+**Comparator offset after the charge sharing.** The comparator's input offset has a sigma of 1.89 mV at tt (`signoff sim signoff/soutra.toml comparator --corner tt --samples 10`). It decides on the replica's residual after the capacitors share their charge with its inputs, 0.68 of the residual at tt (`model` bench), which then shrinks further while its first stage swings and kicks back through the input devices' gate-drain capacitance (to about 0.58 of the residual 20 ns later in a calibrate transient at tt). A 1% error of the ramp leaves about 2.5 mV at its inputs, so the offset is worth about 0.7 to 0.8% of the cutoff, a third of a code. In one sample it took a ramp that ended 1.75% short for a fast one. Larger input devices do not help, because their capacitance shares the residual away in proportion. It is not mended, and it stays one of the terms of `cutoff_spread`.
 
 **Mismatch samples are redrawn by any change of the device list.** The kit draws each device's mismatch in the order in which ngspice instantiates the devices, so removing the vtuner devices gave every later device of CI's ten samples a new draw. Ten samples before and after a change are therefore two different sets. The replica's move to vtune was judged on 30 samples at tt (38.05 to 42.78 MHz, sigma 1.23 MHz, mean 39.83 MHz, against 37.91 to 41.25 MHz, sigma 0.98 MHz, mean 39.55 MHz before), which do not separate the two sigmas, and on the decks of the two notes above, which keep the draws.
 
