@@ -101,4 +101,4 @@ After reset the code is 10000. The logic leaves reset through a two-flop synchro
 
 ## Run time
 
-The `.ci/run` of b3e2a15 named above, on a clean clone on eight cores, took 1019 s of wall time, of which `signoff run signoff/integrator.toml` took 22 s and `signoff run signoff/soutra.toml` 982 s. One calibrate bench takes about 150 to 250 s of ngspice CPU per corner with the merged extraction, the model bench about 160 to 200 s, and the logic's flow about 70 s on two cores. The two-core run of commit cdec7f1, before the model and the flow were added, took 3643 s; this commit was not run on two cores.
+The `.ci/run` of b3e2a15 named above, on a clean clone on eight cores, took 1019 s of wall time, of which `signoff run signoff/integrator.toml` took 22 s and `signoff run signoff/soutra.toml` 982 s. The `.ci/run` of 30e67af, two commits later, on a clean clone on eight cores took 1043 s (integrator 18 s, whole circuit 1011 s) and gave the same verdicts and the same figures; one of those commits moves the calibrate and model benches' deck filling into `soutra/decks.py`, and the other changes only documents. One calibrate bench takes about 150 to 250 s of ngspice CPU per corner with the merged extraction, the model bench about 160 to 200 s, and the logic's flow about 70 s on two cores. The two-core run of commit cdec7f1, before the model and the flow were added, took 3643 s; this commit was not run on two cores.
