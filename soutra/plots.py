@@ -12,45 +12,37 @@ import numpy as np
 from soutra import measure
 
 
-def response(folder, out, label):
+def gain_plot(curves, out, title, xlim, ylim):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for name, title in (("ac_diff", "held code"), ("ac_mid", "code 16"), ("ac_cm", "common mode, held code")):
-        table = measure.read_wrdata(folder / f"{name}.txt", ["gain"])
-        axis.semilogx(table["scale"], 20 * np.log10(table["gain"]), label=title)
+    for path, name, width in curves:
+        table = measure.read_wrdata(path, ["gain"])
+        axis.semilogx(table["scale"], 20 * np.log10(table["gain"]), lw=width, label=name)
     freq = np.logspace(5, 9, 400)
     axis.semilogx(freq, -10 * np.log10(1 + (freq / 40e6) ** 4), "k:", label="Butterworth, 40 MHz")
-    axis.set_xlim(1e5, 1e9)
-    axis.set_ylim(-80, 5)
+    axis.set_xlim(*xlim)
+    axis.set_ylim(*ylim)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title(f"Soutra response, {label}")
+    axis.set_title(title)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     print(f"wrote {out}")
+
+
+def response(folder, out, label):
+    curves = [(folder / f"{name}.txt", title, 1.5)
+              for name, title in (("ac_diff", "held code"), ("ac_mid", "code 16"), ("ac_cm", "common mode, held code"))]
+    gain_plot(curves, out, f"Soutra response, {label}", (1e5, 1e9), (-80, 5))
 
 
 def corners(folder, out, label):
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     runs = sorted(path for path in folder.iterdir() if (path / "ac_diff.txt").exists() and "_sample_" not in path.name)
     if not runs:
         raise SystemExit(f"{folder}: no corner folder holds ac_diff.txt")
-    for run in runs:
-        table = measure.read_wrdata(run / "ac_diff.txt", ["gain"])
-        axis.semilogx(table["scale"], 20 * np.log10(table["gain"]), lw=0.9, label=run.name)
-    freq = np.logspace(5, 9, 400)
-    axis.semilogx(freq, -10 * np.log10(1 + (freq / 40e6) ** 4), "k:", label="Butterworth, 40 MHz")
-    axis.set_xlim(1e6, 3e8)
-    axis.set_ylim(-40, 3)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_title(f"Soutra response at the held code, every corner, {label}")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"wrote {out}")
+    curves = [(run / "ac_diff.txt", run.name, 0.9) for run in runs]
+    gain_plot(curves, out, f"Soutra response at the held code, every corner, {label}", (1e6, 3e8), (-40, 3))
 
 
 def calibration(folder, out, label, vdd):
