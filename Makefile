@@ -6,7 +6,7 @@ COSIM := build/cosim
 RTL := rtl/soutra_cal.sv rtl/soutra_cal_cosim.sv
 LAYOUT := build/layout/integrator.gds
 
-.PHONY: all setup cosim layout extract test calibrate signoff crossings mismatch clean
+.PHONY: all setup cosim layout extract test calibrate signoff crossings mismatch budget clean
 
 all: cosim layout extract
 
@@ -61,6 +61,19 @@ mismatch: setup cosim extract
 	signoff sim benches/crossings.toml calibrate --corner $(WORST_CROSSING) --samples 10 --out build/mismatch/$(WORST_CROSSING) || status=1; \
 	cat build/mismatch/tt/spec/table.md build/mismatch/$(WORST_CROSSING)/spec/table.md; exit $$status
 
+# Mismatch budget of the calibrated cutoff at typical, each term from its own bench over ten
+# samples, beside the sigma of make mismatch's thirty, outside CI
+BUDGET_BENCHES := budget_all budget_replica budget_filter budget_servo budget_ladder budget_tuning \
+    sampler drift cmoffset ladder tuning
+BUDGET_VALUES := build/budget/spec/values.csv
+MISMATCH_TT := build/mismatch/tt/spec/calibrate
+BUDGET_JOBS ?= 8
+budget: setup cosim extract
+	status=0; signoff sim benches/budget.toml $(BUDGET_BENCHES) --corner tt --samples 10 -j $(BUDGET_JOBS) \
+	    --out build/budget || status=1; \
+	$(PYTHON) -m soutra.budget table $(BUDGET_VALUES) --mismatch build/mismatch/tt/spec/values.csv || status=1; \
+	exit $$status
+
 # Calibration logic bench and reset test in Icarus
 # Unlike the signoff bench, a figure above 0 fails the target.
 .PHONY: logic-bench
@@ -86,10 +99,13 @@ YIELD_DRAWS ?= 2000
 YIELD_PICTURE ?= doc/yield.png
 comma := ,
 .PHONY: yield codes
+# The yield takes its sigmas from make budget and compares with make mismatch, so both run first.
 yield: setup extract
+	test -f $(BUDGET_VALUES) || { echo "$(BUDGET_VALUES) is missing: run make budget first"; exit 1; }
+	test -d $(MISMATCH_TT) || { echo "$(MISMATCH_TT) is missing: run make mismatch first"; exit 1; }
 	status=0; signoff sim $(MODEL_CONFIG) model --corner tt --out build/model/yield || status=1; \
-	$(PYTHON) -m soutra.model yield build/model/yield/spec/model/tt --draws $(YIELD_DRAWS) --seed 1 \
-	    --png $(YIELD_PICTURE) || status=1; exit $$status
+	$(PYTHON) -m soutra.model yield build/model/yield/spec/model/tt --budget $(BUDGET_VALUES) \
+	    --transistors $(MISMATCH_TT) --draws $(YIELD_DRAWS) --seed 1 --png $(YIELD_PICTURE) || status=1; exit $$status
 
 codes: setup extract
 	status=0; signoff sim $(MODEL_CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model/codes || status=1; \

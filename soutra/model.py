@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from soutra import measure
+from soutra import budget, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,18 +33,6 @@ DC_HZ = 1e3
 TRIAL_ROW = re.compile(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$")
 HELD_ROW = re.compile(r"^held\s+(\S+)$")
 
-# Mismatch terms of make yield, each from a transistor run at tt: the comparator's input offset
-# (comparator bench, ten samples), the replica's zero-step drift as a gm error (drift bench, ten
-# samples), and the cutoff at code 16 and after calibration (calibrate bench, thirty samples of
-# make mismatch on commit 5aba5ba). The comparator's offset reaches the ramp through the charge
-# sharing that the model bench measures.
-COMPARATOR_OFFSET_V = 1.89e-3
-REPLICA_DRIFT = 0.638e-2
-UNCALIBRATED_SIGMA_HZ = 2.627e6
-UNCALIBRATED_MEAN_HZ = 40.19e6
-CALIBRATED_SIGMA_HZ = 0.7275e6
-CALIBRATED_MEAN_HZ = 39.95e6
-RAMP_SPAN_V = 0.402
 
 
 class ModelError(ValueError):
@@ -580,83 +568,121 @@ def codes_main(folders):
 @dataclass
 class Spread:
     common: float
-    comparator: float
-    drift: float
-    rest: float
-    truncation: float
+    terms: dict
 
 
-def spread(step, share):
-    """Sigmas of the mismatch terms, as fractions of gm.
+def spread(values):
+    """Sigmas of the mismatch terms as fractions of the cutoff, each from its own block bench.
 
-    The common term moves the filter and the replica alike (the bias, the DAC and the tuning line),
-    and is the spread of the cutoff at code 16. The calibrated cutoff's spread holds the search's
-    truncation (uniform over one code step), the comparator, the replica's drift and the rest of the
-    replica's and the filter's own mismatch, taken as independent, so the rest is what the others
-    leave of it.
+    The common term moves the filter alone at a fixed code (the filter's cutoff at code 16 over the
+    tracking bench's samples), so it moves the filter's 40 MHz code. Every other term moves the
+    replica's crossing against the filter's, and the budget gives each one as a calibrated cutoff
+    error. The truncation is left out, because the search itself makes it.
     """
-    truncation = step / math.sqrt(12)
-    comparator = COMPARATOR_OFFSET_V / (share * RAMP_SPAN_V)
-    total = CALIBRATED_SIGMA_HZ / CALIBRATED_MEAN_HZ
-    rest = total ** 2 - truncation ** 2 - comparator ** 2 - REPLICA_DRIFT ** 2
-    if rest <= 0:
-        raise ModelError("the comparator, drift and truncation terms exceed the transistors' spread")
-    return Spread(UNCALIBRATED_SIGMA_HZ / UNCALIBRATED_MEAN_HZ, comparator, REPLICA_DRIFT, math.sqrt(rest),
-                  truncation)
+    rows = budget.read_values(values)
+    common, _ = budget.term(rows, budget.COMMON_ROW, "sigma")
+    terms = {label: budget.term(rows, row, kind)[0] / 100
+             for label, row, kind in budget.TERMS if kind == "sigma"}
+    return Spread(common / 100, terms)
 
 
-def draw_cutoffs(corner, terms, draws, seed):
+def draw_cutoffs(corner, spread_terms, draws, seed):
     """Calibrated cutoffs over mismatch draws.
 
     A draw scales the filter's cutoff at every code by its common term, which moves the filter's
-    40 MHz code, and moves the replica's crossing from there by the replica's own ramp error.
+    40 MHz code, and moves the replica's crossing from there by the sum of the tracking terms.
     """
     cutoffs = corner.cutoffs()
     generator = np.random.default_rng(seed)
-    common = generator.normal(0, terms.common, draws)
-    errors = (generator.normal(0, terms.comparator, draws) + generator.normal(0, terms.drift, draws)
-              + generator.normal(0, terms.rest, draws))
+    common = generator.normal(0, spread_terms.common, draws)
+    errors = np.zeros(draws)
+    for sigma in spread_terms.terms.values():
+        errors += generator.normal(0, sigma, draws)
     results = np.empty(draws)
     held = np.empty(draws, int)
     for index in range(draws):
         scaled = cutoffs * (1 + common[index])
         crossing = code_for(scaled, TARGET_HZ) + CENTRING_CODES
         base = int(np.clip(np.floor(crossing), 0, CODES - 2))
-        # A fast replica (positive error) crosses at a lower code.
-        crossing -= errors[index] / (scaled[base + 1] / scaled[base] - 1)
+        # A calibrated cutoff error e means the replica crossed as if the filter were e slower.
+        crossing += errors[index] / (scaled[base + 1] / scaled[base] - 1)
         held[index] = search(lambda code: code > crossing)
         results[index] = scaled[held[index]]
     return results, held
 
 
-def yield_main(folder, draws, seed, png):
+FC_LINE = re.compile(r"^fc_mhz\s*=\s*(\S+)\s*$", re.M)
+
+
+def transistor_cutoffs(folder):
+    """Calibrated cutoffs of the whole circuit's mismatch samples, from the calibrate bench's logs."""
+    logs = sorted(Path(folder).glob("*_sample_*/command.log"))
+    if not logs:
+        raise ModelError(f"{folder} holds no mismatch sample of the calibrate bench")
+    cutoffs = []
+    for log in logs:
+        found = FC_LINE.findall(log.read_text(errors="replace"))
+        if len(found) != 1:
+            raise ModelError(f"{log} gives {len(found)} fc_mhz lines, not one")
+        try:
+            cutoffs.append(float(found[0]) * 1e6)
+        except ValueError:
+            raise ModelError(f"{log}: fc_mhz = {found[0]} is not a number") from None
+    return np.array(cutoffs)
+
+
+def yield_bounds(fraction, count):
+    """Rough 90% bounds of a yield seen in count samples (Wilson)."""
+    z = 1.645
+    centre = (fraction + z * z / (2 * count)) / (1 + z * z / count)
+    half = z * math.sqrt(fraction * (1 - fraction) / count + z * z / (4 * count * count)) / (1 + z * z / count)
+    return max(0.0, centre - half), min(1.0, centre + half)
+
+
+def within(results, fraction):
+    return float(np.mean(np.abs(results / TARGET_HZ - 1) <= fraction + 1e-12))
+
+
+def yield_main(folder, values, transistors, draws, seed, png):
     folder = Path(folder)
     corner = corner_from_folder(folder)
-    trials, _ = read_search(folder / "search.txt", header_vdd(folder / "header.spice"))
-    share = share_ratio(trials)
     cutoffs = corner.cutoffs()
     code40 = code_for(cutoffs, TARGET_HZ)
     held = corner.held_code()
     base = int(np.clip(np.floor(code40 + CENTRING_CODES), 0, CODES - 2))
     step = cutoffs[base + 1] / cutoffs[base] - 1
-    terms = spread(step, share)
+    terms = spread(values)
     say(f"{folder.name}: 40 MHz at code {code40:.3f}, held code {held} at {cutoffs[held] / 1e6:.3f} MHz, "
-        f"code step {step * 100:.2f}%, charge sharing {share:.3f}")
-    say(f"sigmas: common {terms.common * 100:.3f}%, comparator {terms.comparator * 100:.3f}%, "
-        f"replica drift {terms.drift * 100:.3f}%, rest {terms.rest * 100:.3f}% (truncation {terms.truncation * 100:.3f}%)")
+        f"code step {step * 100:.2f}%")
+    say(f"sigmas from {values}: filter at a fixed code {terms.common * 100:.3f}%; "
+        + ", ".join(f"{label} {sigma * 100:.3f}%" for label, sigma in terms.terms.items()))
 
     results, codes = draw_cutoffs(corner, terms, draws, seed)
-    within5 = np.mean(np.abs(results / TARGET_HZ - 1) <= 0.05)
-    within25 = np.mean(np.abs(results / TARGET_HZ - 1) <= 0.025)
-    say(f"{draws} draws, seed {seed}: mean {results.mean() / 1e6:.3f} MHz, sigma {results.std(ddof=1) / 1e6:.3f} MHz "
-        f"(transistors {CALIBRATED_MEAN_HZ / 1e6:.2f} and {CALIBRATED_SIGMA_HZ / 1e6:.2f} MHz), "
+    predicted = results.std(ddof=1)
+    say(f"{draws} draws, seed {seed}: mean {results.mean() / 1e6:.3f} MHz, sigma {predicted / 1e6:.3f} MHz, "
         f"{results.min() / 1e6:.2f} to {results.max() / 1e6:.2f} MHz, codes {codes.min()} to {codes.max()}")
-    say(f"yield within 5% of 40 MHz: {within5 * 100:.1f}% ({int(round(within5 * draws))} of {draws})")
-    say(f"yield within 2.5% of 40 MHz: {within25 * 100:.1f}% ({int(round(within25 * draws))} of {draws})")
+
+    measured = transistor_cutoffs(transistors)
+    count = measured.size
+    sigma = measured.std(ddof=1)
+    low, high = sigma * (1 - 1.645 / math.sqrt(2 * (count - 1))), sigma * (1 + 1.645 / math.sqrt(2 * (count - 1)))
+    say(f"transistors, {count} samples in {transistors}: mean {measured.mean() / 1e6:.3f} MHz, sigma {sigma / 1e6:.3f} MHz "
+        f"(rough 90% bounds {low / 1e6:.3f} to {high / 1e6:.3f} MHz)")
+    agree = low <= predicted <= high
+    for fraction in (0.05, 0.025):
+        model_yield = within(results, fraction)
+        seen = within(measured, fraction)
+        bottom, top = yield_bounds(seen, count)
+        fits = bottom <= model_yield <= top
+        agree &= fits
+        say(f"yield within {fraction * 100:g}% of 40 MHz: model {model_yield * 100:.1f}% ({int(round(model_yield * draws))} "
+            f"of {draws}), transistors {seen * 100:.1f}% ({int(round(seen * count))} of {count}, rough 90% bounds "
+            f"{bottom * 100:.1f} to {top * 100:.1f}%){'' if fits else ', outside them'}")
+    say(f"the model's sigma {'lies' if low <= predicted <= high else 'does not lie'} within the transistors' bounds")
     if png:
         plot_yield(results, png, f"{folder.name}, {draws} draws")
         say(f"histogram: {png}")
-    return 0
+    return 0 if agree else 1
 
 
 def plot_yield(results, png, label):
@@ -684,6 +710,8 @@ def main(argv=None):
     codes.add_argument("folders", nargs="+", help="run folders of the model bench, one a corner")
     yields = commands.add_parser("yield", help="calibration yield over mismatch draws")
     yields.add_argument("folder", help="run folder of the model bench at one corner")
+    yields.add_argument("--budget", required=True, help="values.csv of make budget")
+    yields.add_argument("--transistors", required=True, help="calibrate bench folder of make mismatch at tt")
     yields.add_argument("--draws", type=int, default=2000)
     yields.add_argument("--seed", type=int, default=1)
     yields.add_argument("--png")
@@ -691,8 +719,9 @@ def main(argv=None):
     try:
         if arguments.command == "codes":
             return codes_main(arguments.folders)
-        return yield_main(arguments.folder, arguments.draws, arguments.seed, arguments.png)
-    except (ModelError, ValueError, OSError) as error:
+        return yield_main(arguments.folder, arguments.budget, arguments.transistors, arguments.draws,
+                          arguments.seed, arguments.png)
+    except (ModelError, budget.BenchError, ValueError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
