@@ -6,9 +6,17 @@
 * input halves, triode degenerated
 * gm 355 uS per half near vtune 0.97 V, about 90 uA
 xmip dp inp sp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-xmtp sp vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* Each triode is two chains of two w=6 fingers in series: four times one finger's area, which
+* halves its conductance mismatch, in the w=6 bin that the replica's chains share.
+xmtp sp vtune tpa vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtp2 tpa vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtp3 sp vtune tpb vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtp4 tpb vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xmin dn inn sn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-xmtn sn vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtn sn vtune tna vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtn2 tna vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtn3 sn vtune tnb vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtn4 tnb vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * cross-coupled caps cancel input cgd
 xkp dp inn sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3

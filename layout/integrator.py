@@ -7,7 +7,7 @@ import klayout.db as db
 # device sizes (um), finger widths and counts as in ip/integrator.spice
 INPUT_W, INPUT_L, INPUT_FINGERS = 4.0, 0.5, 4            # xmip, xmin
 CMFF_W, CMFF_L, CMFF_FINGERS = 4.0, 0.5, 2               # xmrp, xmrn
-TRIODE_W, TRIODE_L = 6.0, 0.5                            # xmtp, xmtn, one finger
+TRIODE_W, TRIODE_L = 6.0, 0.5                            # xmtp to xmtn4, two in series, two chains
 CMFF_TRIODE_W, CMFF_TRIODE_L = 3.0, 0.5                  # xmrtp, xmrtn, one finger
 NCASCODE_W, NCASCODE_L, NCASCODE_FINGERS = 4.0, 0.25, 6  # xmcp, xmcn, xmrc
 LOAD_W, LOAD_L, LOAD_FINGERS = 4.0, 0.5, 8               # xmlp, xmln, xmd
@@ -198,6 +198,8 @@ def draw_row(drawing, row, y0, trunk_x, trunk_points):
                     gate_terms.setdefault(net, []).append(x)
                     drawing.box("met1", x - 0.13, gate_y[net], x + 0.13, pad_y)
                     drawing.via1(x, gate_y[net])
+            elif item in row.get("internal", ()):
+                continue
             else:
                 net = item
                 count = int((w - 0.12 - 0.17) / 0.34) + 1
@@ -256,8 +258,12 @@ def input_row():
 
 
 def nmos_rows():
+    # Each half's triode is two chains of two fingers in series, placed P N N P about the centre.
+    # The series nodes stay uncontacted diffusion.
+    gate = ("vtune", TRIODE_L)
     triodes = [dummy(TRIODE_W, TRIODE_L, "vss"),
-               segment(TRIODE_W, "sp", ("vtune", TRIODE_L), "vss", ("vtune", TRIODE_L), "sn"),
+               segment(TRIODE_W, "sp", gate, "tpa", gate, "vss", gate, "tna", gate, "sn",
+                       gate, "tnb", gate, "vss", gate, "tpb", gate, "sp"),
                dummy(TRIODE_W, TRIODE_L, "vss")]
     cmff_triodes = [dummy(CMFF_TRIODE_W, CMFF_TRIODE_L, "vss"),
                     segment(CMFF_TRIODE_W, "srp", ("vtune", CMFF_TRIODE_L), "vss", ("vtune", CMFF_TRIODE_L), "srn"),
@@ -268,7 +274,8 @@ def nmos_rows():
     front = {"kind": "n", "lvt": False, "rail": "vss",
              "segments": [*tails, "gap", *cmff_triodes, "gap", *input_row(), "gap", *triodes],
              "gate_tracks": ["vbn", "vtune", "inp", "inn"],
-             "sd_tracks": ["tp", "tn", "srp", "srn", "sp", "sn", "dr", "dp", "dn"]}
+             "sd_tracks": ["tp", "tn", "srp", "srn", "sp", "sn", "dr", "dp", "dn"],
+             "internal": ["tpa", "tpb", "tna", "tnb"]}
 
     gate = ("vcn", NCASCODE_L)
     cascode = {"P": ["dp", gate, "outp", gate, "dp"], "N": ["dn", gate, "outn", gate, "dn"],
