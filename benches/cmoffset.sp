@@ -1,0 +1,96 @@
+Filter common mode against vref
+
+.include ip/filter.spice
+
+* supply, references and power-down
+vdd vdd 0 {vdd}
+vvref vrefs 0 0.9
+rvref vrefs vref 100
+iiref vdd iref 20u
+riref vdd iref 5meg
+ciref iref 0 0.5p
+vpd pd 0 0
+
+* bias and DAC at code 16
+xbias vdd 0 iref pd vbn vbp vcn vcp bias
+vd4 d4s 0 {vdd}
+vd3 d3s 0 0
+vd2 d2s 0 0
+vd1 d1s 0 0
+vd0 d0s 0 0
+rd4 d4s d4 1k
+rd3 d3s d3 1k
+rd2 d2s d2 1k
+rd1 d1s d1 1k
+rd0 d0s d0 1k
+xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
+
+* filter and common-mode servo, as the analog top connects them
+xfilter vdd 0 inp inn outp outn vrefc vtune vcn vcp vbn filter
+xcmsense vdd 0 vrefc vtune vcn vcp vbn cmv cmsense
+xservo vdd 0 vref cmv vbn pd vrefc cmservo
+
+* the analog top's wire loads
+cwtune vtune 0 60f
+cwbn vbn 0 30f
+cwcn vcn 0 30f
+cwcp vcp 0 30f
+cwrefc vrefc 0 20f
+
+* 50 ohm sources at 0.9 V and the ADC sampler
+vip inps 0 0.9
+vin inns 0 0.9
+rip inps inp 50
+rin inns inn 50
+cloadp outp 0 0.3p
+cloadn outn 0 0.3p
+
+* one more integrator, outputs held at 0.9 V, to read gm against its input common mode
+* It comes last, so the filter's devices keep the draws that they have without it.
+vgp gps 0 dc 0.9 ac 0.5
+vgn gns 0 dc 0.9 ac -0.5
+rgp gps ginp 50
+rgn gns ginn 50
+vgop gop 0 0.9
+vgon gon 0 0.9
+xgm vdd 0 ginp ginn gop gon vref vtune vcn vcp vbn integrator
+
+.control
+set noaskquit
+save v(vref) v(xfilter.v1p) v(xfilter.v1n) v(outp) v(outn) v(vrefc) i(vgop) i(vgon)
+
+* keep the figures in the constant plot, which outlives each analysis
+setplot const
+let cm_out_mv = 0
+let gm_mid = 0
+let gm_high = 0
+let gm_low = 0
+
+* common mode of both filter nodes against vref
+op
+let cm_v1_mv = 1000*((v(xfilter.v1p) + v(xfilter.v1n))/2 - v(vref))
+let const.cm_out_mv = 1000*((v(outp) + v(outn))/2 - v(vref))
+let vrefc_shift_mv = 1000*(v(vrefc) - v(vref))
+print cm_v1_mv cm_out_mv vrefc_shift_mv
+
+* short-circuit gm per half at 1 MHz, input common mode 5 mV above and below 0.9 V
+ac lin 1 1e6 1e6
+let const.gm_mid = real(i(vgon) - i(vgop))
+alter vgp dc = 0.905
+alter vgn dc = 0.905
+ac lin 1 1e6 1e6
+let const.gm_high = real(i(vgon) - i(vgop))
+alter vgp dc = 0.895
+alter vgn dc = 0.895
+ac lin 1 1e6 1e6
+let const.gm_low = real(i(vgon) - i(vgop))
+setplot const
+let gm_us = 1e6*gm_mid
+let gm_cm_pct_per_mv = 100*(gm_high - gm_low)/gm_mid/10
+print gm_us gm_cm_pct_per_mv
+
+* the output node's common mode moves gm3 alone, and the cutoff with unit sensitivity
+let cm_fc_pct = gm_cm_pct_per_mv*cm_out_mv
+print cm_fc_pct
+.endc
+.end
