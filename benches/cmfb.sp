@@ -25,8 +25,7 @@ rd0 d0s d0 1k
 xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 cwtune vtune vss 50f
 * common-mode servo, which sets the integrators' CMFB reference as in the top level
-xcmsense vdd vss vrefc vtune vcn vcp vbn cmv cmsense
-xservo vdd vss vref cmv vbn pd vrefc cmservo
+xservo vdd vss vref outp outn vbn pd vrefc cmservo
 vip inps vss 0.9
 vin inns vss 0.9
 rip inps inp 50
@@ -84,7 +83,7 @@ vr2 r2 0 0
 gw4 0 w4 test 0 1
 hv2 t2 0 vr2 -1
 
-* reference, the filter itself with its loads
+* reference, the filter itself with its servo and loads
 vrefr vrefsr 0 0.9
 rrefr vrefsr vrefr 100
 iirefr vdd irefr 20u
@@ -108,7 +107,8 @@ vipr inpsr 0 0.9
 vinr innsr 0 0.9
 ripr inpsr inpr 50
 rinr innsr innr 50
-xref vdd 0 inpr innr outpr outnr vrefr vtunef vcnr vcpr vbnr filter
+xref vdd 0 inpr innr outpr outnr vrefcr vtunef vcnr vcpr vbnr filter
+xservor vdd 0 vrefr outpr outnr vbnr pdr vrefcr cmservo
 cloadpr outpr 0 0.3p
 cloadnr outnr 0 0.3p
 

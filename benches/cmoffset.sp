@@ -27,8 +27,7 @@ xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 
 * filter and common-mode servo, as the analog top connects them
 xfilter vdd 0 inp inn outp outn vrefc vtune vcn vcp vbn filter
-xcmsense vdd 0 vrefc vtune vcn vcp vbn cmv cmsense
-xservo vdd 0 vref cmv vbn pd vrefc cmservo
+xservo vdd 0 vref outp outn vbn pd vrefc cmservo
 
 * the analog top's wire loads
 cwtune vtune 0 60f
@@ -55,9 +54,17 @@ vgop gop 0 0.9
 vgon gon 0 0.9
 xgm vdd 0 ginp ginn gop gon vref vtune vcn vcp vbn integrator
 
+* a copy of the servo, its sensing gates driven differentially, to read their load on C2
+* Its output is held at 0.9 V, which keeps its pairs where the servo's own sit.
+vsp sps 0 dc 0.9 ac 0.5
+vsn sns 0 dc 0.9 ac -0.5
+vsr srefc 0 0.9
+xsense vdd 0 vref sps sns vbn pd srefc cmservo
+
 .control
 set noaskquit
-save v(vref) v(xfilter.v1p) v(xfilter.v1n) v(outp) v(outn) v(vrefc) i(vgop) i(vgon)
+
+save i(vsp) v(vref) v(xfilter.v1p) v(xfilter.v1n) v(outp) v(outn) v(vrefc) i(vgop) i(vgon)
 
 * keep the figures in the constant plot, which outlives each analysis
 setplot const
@@ -65,6 +72,7 @@ let cm_out_mv = 0
 let gm_mid = 0
 let gm_high = 0
 let gm_low = 0
+let sense_ff = 0
 
 * common mode of both filter nodes against vref
 op
@@ -84,10 +92,14 @@ alter vgp dc = 0.895
 alter vgn dc = 0.895
 ac lin 1 1e6 1e6
 let const.gm_low = real(i(vgon) - i(vgop))
+
+* sensing load per side at 1 MHz
+let const.sense_ff = -1e15*imag(i(vsp))/(2*pi*1e6*0.5)
 setplot const
 let gm_us = 1e6*gm_mid
 let gm_cm_pct_per_mv = 100*(gm_high - gm_low)/gm_mid/10
 print gm_us gm_cm_pct_per_mv
+print sense_ff
 
 * the output node's common mode moves gm3 alone, and the cutoff with unit sensitivity
 let cm_fc_pct = gm_cm_pct_per_mv*cm_out_mv

@@ -1,5 +1,7 @@
 Common-mode servo loop gain
 
+.include ip/filter.spice
+
 * bias and DAC at code 16, as in the filter
 vdd vdd 0 {vdd}
 vvref vrefs 0 0.9
@@ -17,28 +19,29 @@ vd0 d0 0 0
 xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 cwtune vtune 0 50f
 
-* the sensing integrator and the servo as the top level connects them, with the loop broken at
-* the sensing integrator's CMFB reference
-* That pin is a pair of gates, so a voltage break there loads nothing. The inductor closes the
-* loop at DC; from 1 kHz up the test source drives the pin through the capacitor.
-xcmsense vdd 0 vrs vtune vcn vcp vbn cm cmsense
-xservo vdd 0 vref cm vbn pd vrefc cmservo
+* the filter and the servo as the top level connects them, with the loop broken at the filter's
+* CMFB reference
+* That pin is a pair of gates in each integrator, so a voltage break there loads nothing. The
+* inductor closes the loop at DC; from 1 kHz up the test source drives the pin through the capacitor.
+vip inps 0 0.9
+vin inns 0 0.9
+rip inps inp 50
+rin inns inn 50
+xfilter vdd 0 inp inn outp outn vrs vtune vcn vcp vbn filter
+xservo vdd 0 vref outp outn vbn pd vrefc cmservo
 lbreak vrefc vrs 1k
 cinj vrs vtest 1
 vtest vtest 0 dc 0 ac 1
 
-* the filter's four CMFB references and the top level's wiring on vrefc
-vlo lo 0 0.9
-xload1 vdd 0 lo lo lo lo vrefc vtune vcn vcp vbn integrator
-xload2 vdd 0 lo lo lo lo vrefc vtune vcn vcp vbn integrator
-xload3 vdd 0 lo lo lo lo vrefc vtune vcn vcp vbn integrator
-xload4 vdd 0 lo lo lo lo vrefc vtune vcn vcp vbn integrator
+* the ADC sampler and the top level's wiring on vrefc
+cloadp outp 0 0.3p
+cloadn outn 0 0.3p
 cwrefc vrefc 0 20f
 
 .control
-save v(vrefc) v(vrs) v(cm) v(vref)
+save v(vrefc) v(vrs) v(outp) v(outn) v(vref)
 op
-let cm_error_mv = (v(cm) - v(vref))*1000
+let cm_error_mv = ((v(outp) + v(outn))/2 - v(vref))*1000
 let vrefc_shift_mv = (v(vrefc) - v(vref))*1000
 print cm_error_mv vrefc_shift_mv
 ac dec 50 1k 1g

@@ -30,8 +30,7 @@ vinn sinn 0 dc 0.9 ac -0.5
 rinp sinp finp 50
 rinn sinn finn 50
 xfilter vdd 0 finp finn foutp foutn vrefc vtune vcn vcp vbn filter
-xcmsense vdd 0 vrefc vtune vcn vcp vbn cmv cmsense
-xservo vdd 0 vref cmv vbn pd vrefc cmservo
+xservo vdd 0 vref foutp foutn vbn pd vrefc cmservo
 cfoutp foutp 0 0.3p
 cfoutn foutn 0 0.3p
 

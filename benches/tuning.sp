@@ -52,10 +52,6 @@ xload1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload3 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xloadr vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-* the common-mode servo's three sensing integrators on vtune
-xloads1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloads2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloads3 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 
 .options savecurrents=0
 .control

@@ -18,11 +18,10 @@ xbias vdd vss iref pd vbn vbp vcn vcp bias
 xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 
 * signal path
-* The integrators' CMFB reference is vrefc, which the servo moves until a fifth integrator's
-* outputs sit at vref, so the filter's nodes sit at the replica's common mode.
+* The integrators' CMFB reference is vrefc, which the servo moves until the output node sits at
+* vref, the replica's common mode.
 xfilter vdd vss inp inn outp outn vrefc vtune vcn vcp vbn filter
-xcmsense vdd vss vrefc vtune vcn vcp vbn cmv cmsense
-xservo vdd vss vref cmv vbn pd vrefc cmservo
+xservo vdd vss vref outp outn vbn pd vrefc cmservo
 
 * calibration path
 * The replica runs on the filter's own tuning line, so no second generator's mismatch

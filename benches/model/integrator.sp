@@ -52,9 +52,6 @@ xnoise vdd 0 ninp ninn noutp noutn vref vtune vcn vcp vbn integrator
 xload1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xloadr vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloads1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloads2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloads3 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 
 .control
 set noaskquit

@@ -40,16 +40,13 @@ vop outp 0 dc 0.9 ac 0
 von outn 0 dc 0.9 ac 0 180
 xint vdd 0 inp inn outp outn vref vtune vcn vcp vbn integrator
 
-* the rest of the tuning line's load: three filter integrators, the replica and the servo's three
+* the rest of the tuning line's load: three filter integrators and the replica
 * One integrator stands for the half-scale replica.
 vlo lo 0 0.9
 xload1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload3 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xloadr vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloads1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloads2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
-xloads3 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 
 .control
 set noaskquit
