@@ -35,10 +35,10 @@ rin inns inn 50
 * The filter's vbn pin feeds nothing but the integrators' own cmfb amplifiers, so tying it to vss
 * switches them off and leaves them as node a's drain load. An outside cmfb per ota drives
 * x1..x4 from the filter's own nodes, and a1..a4 reach each ota's node a.
-xfilter vdd vss inp inn outp outn vrefc vtune vcn vcp vss filter
-xcmfb1 vdd vss xfilter.v1p xfilter.v1n vrefc vbn x1 cmfb
-xcmfb2 vdd vss xfilter.v1p xfilter.v1n vrefc vbn x2 cmfb
-xcmfb3 vdd vss xfilter.v1p xfilter.v1n vrefc vbn x3 cmfb
+xfilter vdd vss inp inn outp outn vref vrefc vtune vcn vcp vss filter
+xcmfb1 vdd vss xfilter.v1p xfilter.v1n vref vbn x1 cmfb
+xcmfb2 vdd vss xfilter.v1p xfilter.v1n vref vbn x2 cmfb
+xcmfb3 vdd vss xfilter.v1p xfilter.v1n vref vbn x3 cmfb
 xcmfb4 vdd vss outp outn vrefc vbn x4 cmfb
 va1 a1 xfilter.xota1.a 0
 va2 a2 xfilter.xota2.a 0
@@ -107,7 +107,7 @@ vipr inpsr 0 0.9
 vinr innsr 0 0.9
 ripr inpsr inpr 50
 rinr innsr innr 50
-xref vdd 0 inpr innr outpr outnr vrefcr vtunef vcnr vcpr vbnr filter
+xref vdd 0 inpr innr outpr outnr vrefr vrefcr vtunef vcnr vcpr vbnr filter
 xservor vdd 0 vrefr outpr outnr vbnr pdr vrefcr cmservo
 cloadpr outpr 0 0.3p
 cloadnr outnr 0 0.3p

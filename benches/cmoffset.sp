@@ -9,7 +9,8 @@ rvref vrefs vref 100
 iiref vdd iref 20u
 riref vdd iref 5meg
 ciref iref 0 0.5p
-vpd pd 0 0
+* power-down released at 5 ns for the start-up transient
+vpd pd 0 dc 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 
 * bias and DAC at code 16
 xbias vdd 0 iref pd vbn vbp vcn vcp bias
@@ -26,7 +27,7 @@ rd0 d0s d0 1k
 xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 
 * filter and common-mode servo, as the analog top connects them
-xfilter vdd 0 inp inn outp outn vrefc vtune vcn vcp vbn filter
+xfilter vdd 0 inp inn outp outn vref vrefc vtune vcn vcp vbn filter
 xservo vdd 0 vref outp outn vbn pd vrefc cmservo
 
 * the analog top's wire loads
@@ -64,7 +65,7 @@ xsense vdd 0 vref sps sns vbn pd srefc cmservo
 .control
 set noaskquit
 
-save i(vsp) v(vref) v(xfilter.v1p) v(xfilter.v1n) v(outp) v(outn) v(vrefc) i(vgop) i(vgon)
+save i(vsp) i(vsr) v(vref) v(xfilter.v1p) v(xfilter.v1n) v(outp) v(outn) v(vrefc) i(vgop) i(vgon)
 
 * keep the figures in the constant plot, which outlives each analysis
 setplot const
@@ -73,6 +74,9 @@ let gm_mid = 0
 let gm_high = 0
 let gm_low = 0
 let sense_ff = 0
+let i_rest = 0
+let i_cm = 0
+let i_swing = 0
 
 * common mode of both filter nodes against vref
 op
@@ -95,14 +99,46 @@ let const.gm_low = real(i(vgon) - i(vgop))
 
 * sensing load per side at 1 MHz
 let const.sense_ff = -1e15*imag(i(vsp))/(2*pi*1e6*0.5)
+
+* common-mode error of the sensing at the peak of a 200 mVppd output, against 1 mV of common mode
+op
+let const.i_rest = i(vsr)
+alter vsp dc = 0.901
+alter vsn dc = 0.901
+op
+let const.i_cm = i(vsr)
+alter vsp dc = 0.95
+alter vsn dc = 0.85
+op
+let const.i_swing = i(vsr)
 setplot const
 let gm_us = 1e6*gm_mid
 let gm_cm_pct_per_mv = 100*(gm_high - gm_low)/gm_mid/10
 print gm_us gm_cm_pct_per_mv
-print sense_ff
+let swing_cm_mv = (i_swing - i_rest)/(i_cm - i_rest)
+print sense_ff swing_cm_mv
 
 * the output node's common mode moves gm3 alone, and the cutoff with unit sensitivity
 let cm_fc_pct = gm_cm_pct_per_mv*cm_out_mv
 print cm_fc_pct
+
+* start-up from power-down: the last time that the output's common mode is 1 mV off its end value
+* A servo that acts on the first node's integrators too holds the outputs high here.
+tran 1n 2u
+linearize v(outp) v(outn) v(vref)
+let cm = (v(outp) + v(outn))/2
+let cm_end = cm[length(cm) - 1]
+let start_cm_mv = 1000*(cm_end - v(vref)[length(cm) - 1])
+let off = abs(cm - cm_end)
+let last = 0
+let k = 0
+while k < length(cm)
+  if off[k] > 1e-3
+    let last = k
+  end
+  let k = k + 1
+end
+let settle_ns = 1e9*time[last] - 5.2
+print start_cm_mv settle_ns
 .endc
 .end

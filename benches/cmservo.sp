@@ -19,15 +19,15 @@ vd0 d0 0 0
 xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 cwtune vtune 0 50f
 
-* the filter and the servo as the top level connects them, with the loop broken at the filter's
-* CMFB reference
-* That pin is a pair of gates in each integrator, so a voltage break there loads nothing. The
+* the filter and the servo as the top level connects them, with the loop broken at the second
+* integrator's CMFB reference
+* That pin is a pair of gates, so a voltage break there loads nothing. The
 * inductor closes the loop at DC; from 1 kHz up the test source drives the pin through the capacitor.
 vip inps 0 0.9
 vin inns 0 0.9
 rip inps inp 50
 rin inns inn 50
-xfilter vdd 0 inp inn outp outn vrs vtune vcn vcp vbn filter
+xfilter vdd 0 inp inn outp outn vref vrs vtune vcn vcp vbn filter
 xservo vdd 0 vref outp outn vbn pd vrefc cmservo
 lbreak vrefc vrs 1k
 cinj vrs vtest 1

@@ -29,7 +29,7 @@ vinp sinp 0 dc 0.9 ac 0.5
 vinn sinn 0 dc 0.9 ac -0.5
 rinp sinp finp 50
 rinn sinn finn 50
-xfilter vdd 0 finp finn foutp foutn vrefc vtune vcn vcp vbn filter
+xfilter vdd 0 finp finn foutp foutn vref vrefc vtune vcn vcp vbn filter
 xservo vdd 0 vref foutp foutn vbn pd vrefc cmservo
 cfoutp foutp 0 0.3p
 cfoutn foutn 0 0.3p

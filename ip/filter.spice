@@ -1,11 +1,14 @@
 * Second-order filter core
-.subckt filter vdd vss inp inn outp outn vref vtune vcn vcp vbn
+.subckt filter vdd vss inp inn outp outn vref vrefc vtune vcn vcp vbn
 
 * input, damping, feedback (crossed), second integrator
+* Only the second integrator's CMFB takes the servo's reference vrefc. With all four on it, the
+* outputs stuck near 1.3 V after power-down: the servo pulled vrefc to 0.25 V, v1 followed, and
+* the second integrator, whose inputs are v1, could no longer pull its outputs down.
 xota1 vdd vss inp inn v1p v1n vref vtune vcn vcp vbn integrator
 xota2 vdd vss v1p v1n v1p v1n vref vtune vcn vcp vbn integrator
 xota3 vdd vss outn outp v1p v1n vref vtune vcn vcp vbn integrator
-xota4 vdd vss v1p v1n outp outn vref vtune vcn vcp vbn integrator
+xota4 vdd vss v1p v1n outp outn vrefc vtune vcn vcp vbn integrator
 
 * node capacitors completing c1 and c2, in the integrator's unit plate
 * Sized with the 0.3 pF load and the extracted integrators' wiring for 40 MHz and Q = 0.707

@@ -18,9 +18,9 @@ xbias vdd vss iref pd vbn vbp vcn vcp bias
 xdac vdd vss vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 
 * signal path
-* The integrators' CMFB reference is vrefc, which the servo moves until the output node sits at
-* vref, the replica's common mode.
-xfilter vdd vss inp inn outp outn vrefc vtune vcn vcp vbn filter
+* The second integrator's CMFB reference is vrefc, which the servo moves until the output node
+* sits at vref, the replica's common mode.
+xfilter vdd vss inp inn outp outn vref vrefc vtune vcn vcp vbn filter
 xservo vdd vss vref outp outn vbn pd vrefc cmservo
 
 * calibration path
