@@ -9,7 +9,7 @@ rvref vrefs vref 100
 iiref vdd iref 20u
 riref vdd iref 5meg
 ciref iref 0 0.5p
-* power-down released at 5 ns for the start-up transient
+* power-down released at 5 ns for the start-up transient; the operating points take the DC value
 vpd pd 0 dc 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
 
 * bias and DAC at code 16
@@ -77,6 +77,7 @@ let sense_ff = 0
 let i_rest = 0
 let i_cm = 0
 let i_swing = 0
+let i_swing_cm = 0
 
 * common mode of both filter nodes against vref
 op
@@ -100,7 +101,8 @@ let const.gm_low = real(i(vgon) - i(vgop))
 * sensing load per side at 1 MHz
 let const.sense_ff = -1e15*imag(i(vsp))/(2*pi*1e6*0.5)
 
-* common-mode error of the sensing at the peak of a 200 mVppd output, against 1 mV of common mode
+* the sensing's null at the peak of a 200 mVppd output against its null at rest, each found from
+* the current into the held output at the common mode and 1 mV above
 op
 let const.i_rest = i(vsr)
 alter vsp dc = 0.901
@@ -111,11 +113,15 @@ alter vsp dc = 0.95
 alter vsn dc = 0.85
 op
 let const.i_swing = i(vsr)
+alter vsp dc = 0.951
+alter vsn dc = 0.851
+op
+let const.i_swing_cm = i(vsr)
 setplot const
 let gm_us = 1e6*gm_mid
 let gm_cm_pct_per_mv = 100*(gm_high - gm_low)/gm_mid/10
 print gm_us gm_cm_pct_per_mv
-let swing_cm_mv = (i_swing - i_rest)/(i_cm - i_rest)
+let swing_cm_mv = i_rest/(i_cm - i_rest) - i_swing/(i_swing_cm - i_swing)
 print sense_ff swing_cm_mv
 
 * the output node's common mode moves gm3 alone, and the cutoff with unit sensitivity

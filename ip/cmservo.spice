@@ -3,7 +3,7 @@
 * few mV that change with corner. The damping integrator takes its input from the output node,
 * and gm falls by about 0.12% for each mV of input common mode, so that node's error moves the
 * cutoff against the replica's, whose inputs sit at vref. The servo senses the output node and
-* moves the CMFB reference of all four integrators (vrefc) until the node sits at vref.
+* moves the CMFB reference of the integrator that drives it (vrefc) until the node sits at vref.
 .subckt cmservo vdd vss vref outp outn vbn pd vrefc
 
 * tails, a quarter reference unit each
