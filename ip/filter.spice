@@ -12,7 +12,7 @@ xota4 vdd vss v1p v1n outp outn vrefc vtune vcn vcp vbn integrator
 
 * node capacitors completing c1 and c2, in the integrator's unit plate
 * Sized with the 0.3 pF load and the extracted integrators' wiring for 40 MHz and Q = 0.707
-* at gm = 355 uS, with the nodes at vref, where the servo holds them.
+* at gm = 355 uS, with the nodes at vref.
 xc1p1 v1p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc1n1 v1n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
