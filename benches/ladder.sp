@@ -43,11 +43,12 @@ meas tran step_end find stepv at=590n
 let thr_mv = thr_end*1000
 let step_mv = step_end*1000
 let level_ratio = thr_end/step_end
+let ratio_err_pct = 100*(level_ratio/5.0 - 1)
 let band = 0.001*thr_end
 let settle_err = abs(thr - thr_end)
 meas tran t_in when settle_err=band fall=last
 let settle_ns = (t_in - 20n)*1e9
-print thr_mv step_mv level_ratio settle_ns
+print thr_mv step_mv level_ratio ratio_err_pct settle_ns
 
 * loop gain by Blackman's relation
 ac dec 50 1k 2g
