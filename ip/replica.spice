@@ -103,15 +103,15 @@ xt_vbn vdd vss vbn vbnr cal_en cal_enb replica_tg
 xm_vbnoff vbnr cal_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * step inputs
-* Each input returns to vref through one ladder unit, the resistance of its
-* step tap, so both edges of the step see the same source. Both edges fall inside
+* Each input returns to vref through one ladder piece, the resistance of its
+* step tap (two units of two pieces in parallel), so both edges of the step see the same source. Both edges fall inside
 * the ramp, so the time the inputs take to move is not lost from it.
 xt_stepp vdd vss vsn inp stepd stepb replica_tgw
 xt_stepn vdd vss vsp inn stepd stepb replica_tgw
 xt_holdp vdd vss inp rholdp stepb stepd replica_tgw
 xt_holdn vdd vss inn rholdn stepb stepd replica_tgw
-xr_holdp rholdp vref vss sky130_fd_pr__res_high_po w=2.85 l=2.27
-xr_holdn rholdn vref vss sky130_fd_pr__res_high_po w=2.85 l=2.27
+xr_holdp rholdp vref vss sky130_fd_pr__res_high_po w=5.73 l=5.81
+xr_holdn rholdn vref vss sky130_fd_pr__res_high_po w=5.73 l=5.81
 
 * input chopper
 xt_ia vdd vss inp ina chopb chopd replica_tgw
