@@ -1,13 +1,18 @@
 Tuning sweep of one integrator over the DAC codes
 
-* MIM corner of the filter nodes
-* The target gm follows sqrt(C1*C2) of the node MIM (three 9x9 cells and one 10x10 on v1, one 9x9 and
-* one 26.2x26.2 on the output), against the kit's nominal 2 fF/um^2 and 0.15 um edge growth.
+* capacitor corner of the filter nodes
+* The target gm follows sqrt(C1*C2). Each side of C1 has 13 unit plates of 4.5 um (the filter's one
+* and four in each of the three integrators whose output is on it), and C2 has 35 (31 and four).
+* The rest of each node does not follow the MIM corner: the integrators' junctions and gates, the
+* wire loads and, on C2, the 0.3 pF sampler. It is 477 fF on C1 and 487 fF on C2, the model's
+* figures at tt and code 18.
 .param mimdw = {sw_cap_mim_dw*1e6}
-.param mimc1 = {sw_cap_mim_ca*(3*(9+mimdw)*(9+mimdw) + (10+mimdw)*(10+mimdw))}
-.param mimc2 = {sw_cap_mim_ca*((9+mimdw)*(9+mimdw) + (26.2+mimdw)*(26.2+mimdw))}
-.param mimc1nom = {2e-15*(3*9.15*9.15 + 10.15*10.15)}
-.param mimc2nom = {2e-15*(9.15*9.15 + 26.35*26.35)}
+.param plate = {sw_cap_mim_ca*(4.5+mimdw)*(4.5+mimdw)}
+.param platenom = {2e-15*4.65*4.65}
+.param mimc1 = {13*plate + 477e-15}
+.param mimc2 = {35*plate + 487e-15}
+.param mimc1nom = {13*platenom + 477e-15}
+.param mimc2nom = {35*platenom + 487e-15}
 vmim mimratio 0 {sqrt(mimc1*mimc2/(mimc1nom*mimc2nom))}
 rmim mimratio 0 1meg
 
