@@ -2,10 +2,11 @@
 #
 # Types out ip/dac.spice, whose arrays are too regular to write by hand: python3 ip/dac.py
 
+import math
 from pathlib import Path
 
 # array and loop sizes
-BASE_CELLS = 57                 # base cells of the vtune array
+LOOP_CELLS = 36                 # cells of each loop mirror, half the code 16 current of the old array
 SINK_SOURCE_WIDTH = 1.37        # fixed sink source width at vbp, trimmed for the lower vcp
 DIVIDER_UNITS = 10              # divider units, one on top
 # Units are 2.4/2, four times the area of 1.2/1, for matched binary steps.
@@ -20,8 +21,24 @@ LOOP_DIODE_EXTRA = 0.45         # extra cells on the loop diode, centres the tar
 SINK_MIRROR_LENGTH = 4
 GENERATOR_CASCODE_GATE = "vcl"
 QUARTER_SCALE_LOOP = True       # quarter-scale loop copies
-UPPER_STEPS = 1                 # quarter-unit steps above code 15
 KICK_WIDTH = 1                  # start-up kick width
+LONGEST_FINGER = 16             # longest finger of a fractional cell, stacked beyond it
+
+# Array cells in units, keyed by the code bits that must all be high to switch a cell on.
+# gm grows about as the 1.7th power of the array current, so equal ratios of gm need a
+# current that grows faster than the code, and the products of bits carry that growth.
+# Products of four or five bits and the two smallest of three (210, 310) are left out.
+# A fraction of a finger is one narrow finger at a longer length, and a long finger's current
+# does not follow its length exactly, so the weights were trimmed on the tuning bench at tt
+# for gm from 0.649 to 1.351 of 355 uS in equal steps (2.38 to 2.40 % a code).
+BASE_UNITS = 56.3882
+CELLS = {
+    (0,): 0.7433, (1,): 1.5079, (2,): 3.0947, (3,): 6.4933, (4,): 14.2135,
+    (1, 0): 0.0392, (2, 0): 0.0732, (3, 0): 0.1222, (4, 0): 0.3157, (2, 1): 0.1193, (3, 1): 0.2964,
+    (4, 1): 0.6139, (3, 2): 0.5893, (4, 2): 1.3022, (4, 3): 2.6751,
+    (4, 1, 0): 0.0086, (3, 2, 0): 0.0060, (4, 2, 0): 0.0173, (4, 3, 0): 0.0586, (3, 2, 1): 0.0144,
+    (4, 2, 1): 0.0577, (4, 3, 1): 0.0998, (4, 3, 2): 0.2037,
+}
 
 
 def pmos(name, drain, gate, source, w, l, nf, lvt=False):
@@ -53,6 +70,21 @@ def unit_parts(units):
         parts.append((whole * UNIT_FINGERS, UNIT_LENGTH))
     if fraction > 1e-9:
         parts.append((1, UNIT_LENGTH / (UNIT_FINGERS * fraction)))
+    return parts
+
+
+def finger_parts(units):
+    # whole fingers at the unit length, the rest as one narrow finger, stacked when it gets too long
+    fingers = int(units * UNIT_FINGERS + 1e-9)
+    rest = units * UNIT_FINGERS - fingers
+    parts = []
+    if fingers:
+        parts.append((round(0.6 * fingers, 2), UNIT_LENGTH, fingers, 1))
+    if rest > 1e-6:
+        width = 0.6 if UNIT_LENGTH / rest <= LONGEST_FINGER else 0.42
+        length = UNIT_LENGTH * width / 0.6 / rest
+        stack = math.ceil(length / LONGEST_FINGER - 1e-9)
+        parts.append((width, round(length / stack, 3), 1, stack))
     return parts
 
 
@@ -91,15 +123,14 @@ if GENERATOR_CASCODE_GATE == 'vcl':
     lines.append(nmos('xmvct', 'cnl', 'vcl', 'vss', 0.6, 1, 1))
     lines.append(nmos('xmvcp', 'vcl', 'pd', 'vss', 1, 0.15, 1))
 lines.append('')
-code16_cells = BASE_CELLS + 16
-loop_cells = code16_cells // 2 if QUARTER_SCALE_LOOP else code16_cells
+loop_cells = LOOP_CELLS if QUARTER_SCALE_LOOP else 2 * LOOP_CELLS
 if CASCODE_GATE == 'vcd':
     lines.append('* array cascode gate, above vcp')
     lines.append('* vcp leaves the cascodes out of saturation at ss_hot and code 31, so the arrays get their own.')
     lines.append(nmos('xmcs', 'vcd', 'ks', 'vss', 2, SINK_MIRROR_LENGTH, 1))
     lines.append(pmos('xmcd', 'vcd', 'vcd', 'vdd', CASCODE_DIODE_WIDTH, CASCODE_DIODE_LENGTH, 1, True))
     lines.append('')
-lines.append('* loop mirrors, half the code 16 current')
+lines.append('* loop mirrors')
 diode_cells = loop_cells + LOOP_DIODE_EXTRA
 for part, (fingers, length) in enumerate(unit_parts(diode_cells)):
     lines.append(pmos('xmpd' + ('x' if part else ''), 'cpd', 'vp', 'vdd', round(0.6 * fingers, 2), length, fingers))
@@ -145,38 +176,46 @@ lines.append(nmos('xmpdf', 'vtref', 'pd', 'vss', 1, 0.15, 1))
 lines.append('')
 
 
-def current_cell(name, drain, output, units, unit_gate):
-    for part, (fingers, length) in enumerate(unit_parts(units)):
+def current_source(name, drain, units, unit_gate):
+    for part, (width, length, fingers, stack) in enumerate(finger_parts(units)):
         suffix = '' if part == 0 else 'f'
-        lines.append(pmos(f'xmu{name}{suffix}', drain, unit_gate, 'vdd', round(0.6 * fingers, 2), length, fingers))
-    cascode_fingers = max(1, int(round(units * CASCODE_FINGERS)))
-    lines.append(pmos(f'xmk{name}', output, CASCODE_GATE, drain, round(0.6 * cascode_fingers, 2), CASCODE_LENGTH,
-                      cascode_fingers, True))
+        top = 'vdd'
+        for level in range(stack):
+            bottom = drain if level == stack - 1 else f'{drain}x{level}'
+            lines.append(pmos(f'xmu{name}{suffix}{"" if level == 0 else f"s{level}"}', bottom, unit_gate, top, width,
+                              length, fingers))
+            top = bottom
 
 
-def array(side, output, base, unit_gate):
-    lines.append(f'* {output} array, base and binary cells')
-    lines.append(pmos(f'xmb{side}', f'cb{side}', unit_gate, 'vdd', finger_width(base, UNIT_FINGERS), UNIT_LENGTH,
-                      base * UNIT_FINGERS))
-    lines.append(pmos(f'xmbk{side}', output, CASCODE_GATE, f'cb{side}', round(0.6 * base * CASCODE_FINGERS, 2),
-                      CASCODE_LENGTH, int(base * CASCODE_FINGERS), True))
-    for bit in range(5):
-        units = 2 ** bit
-        if UPPER_STEPS and bit == 4:
-            units += 0.25 * UPPER_STEPS
-        current_cell(f'{side}{bit}', f'c{side}{bit}', f's{side}{bit}', units, unit_gate)
-        lines.append(pmos(f'xmso{side}{bit}', output, f'db{bit}', f's{side}{bit}', 1, 0.35, 1, True))
-        lines.append(pmos(f'xmsd{side}{bit}', 'vss', f'd{bit}', f's{side}{bit}', 1, 0.35, 1, True))
-    if UPPER_STEPS:
-        lines.append('* upper half steps, on when d4 and the bit are both high')
-        lines.append('* A quarter unit per lsb above code 15 keeps every step near 2 to 3% of gm.')
-        for bit in range(4):
-            current_cell(f'e{side}{bit}', f'ce{side}{bit}', f'se{side}{bit}', 0.25 * UPPER_STEPS * 2 ** bit,
-                         unit_gate)
-            lines.append(pmos(f'xmsoe{side}{bit}', f'te{side}{bit}', f'db{bit}', f'se{side}{bit}', 1, 0.35, 1, True))
-            lines.append(pmos(f'xmsoo{side}{bit}', output, 'db4', f'te{side}{bit}', 1, 0.35, 1, True))
-            lines.append(pmos(f'xmsde{side}{bit}', 'vss', f'd{bit}', f'se{side}{bit}', 1, 0.35, 1, True))
-            lines.append(pmos(f'xmsdd{side}{bit}', 'vss', 'd4', f'se{side}{bit}', 1, 0.35, 1, True))
+def cascode(name, drain, output, units):
+    fingers = max(1, int(round(units * CASCODE_FINGERS)))
+    lines.append(pmos(name, output, CASCODE_GATE, drain, round(0.6 * fingers, 2), CASCODE_LENGTH, fingers, True))
+
+
+def array(side, output, unit_gate):
+    lines.append(f'* {output} array, base cell')
+    for part, (width, length, fingers, stack) in enumerate(finger_parts(BASE_UNITS)):
+        lines.append(pmos(f'xmb{side}' + ('f' if part else ''), f'cb{side}', unit_gate, 'vdd', width, length, fingers))
+    cascode(f'xmbk{side}', f'cb{side}', output, BASE_UNITS)
+    lines.append('')
+    lines.append(f'* {output} array, one cell a product of code bits')
+    lines.append('* A cell reaches vtune through one series switch for each of its bits, and is dumped')
+    lines.append('* to vss through parallel ones while any of them is low.')
+    for bits, units in CELLS.items():
+        name = side + ''.join(str(bit) for bit in bits)
+        source = f's{name}'
+        current_source(name, f'c{name}', units, unit_gate)
+        cascode(f'xmk{name}', f'c{name}', source, units)
+        node = source
+        for index, bit in enumerate(bits):
+            last = index == len(bits) - 1
+            after = output if last else f't{name}{index}'
+            switch = f'xmso{name}' if len(bits) == 1 else f'xmso{name}_{bit}'
+            lines.append(pmos(switch, after, f'db{bit}', node, 1, 0.35, 1, True))
+            node = after
+        for bit in bits:
+            switch = f'xmsd{name}' if len(bits) == 1 else f'xmsd{name}_{bit}'
+            lines.append(pmos(switch, 'vss', f'd{bit}', source, 1, 0.35, 1, True))
     lines.append('')
 
 
@@ -194,7 +233,7 @@ def generator(side, output):
     lines.append('')
 
 
-array('t', 'vtune', BASE_CELLS, 'vp')
+array('t', 'vtune', 'vp')
 generator('t', 'vtune')
 
 lines.append('* wire loads (estimated, remove when drawn)')

@@ -321,18 +321,28 @@ def transconductor(sweep, code, gm=None):
 
 # Code-to-gm curve
 
+# The DAC's array cells, each named by the code bits that must all be high to switch it on, in the
+# order of ip/dac.py
+DAC_CELLS = ((0,), (1,), (2,), (3,), (4,),
+             (1, 0), (2, 0), (3, 0), (4, 0), (2, 1), (3, 1), (4, 1), (3, 2), (4, 2), (4, 3),
+             (4, 1, 0), (3, 2, 0), (4, 2, 0), (4, 3, 0), (3, 2, 1), (4, 2, 1), (4, 3, 1), (4, 3, 2))
+
+
+def cell_row(code):
+    bits = bits_of(code)
+    return np.array([float(all(bits[bit] for bit in cell)) for cell in DAC_CELLS])
+
+
 @dataclass
 class CodeCurve:
-    """gm(code) = g0 + I(code) + k I(code)^2, I from the DAC's binary cells and upper steps."""
+    """gm(code) = g0 + I(code) + k I(code)^2, I the sum of the DAC cells switched on at the code."""
     base: float
-    weights: np.ndarray     # five binary cells
-    upper: np.ndarray       # four upper steps, on with d4 and their bit
+    weights: np.ndarray     # one a cell of DAC_CELLS
     curvature: float
     residual: float         # largest |fit - sweep|, S
 
     def current(self, code):
-        bits = np.array(bits_of(code), float)
-        return float(bits @ self.weights + bits[:4] @ self.upper * bits[4])
+        return float(cell_row(code) @ self.weights)
 
     def gm(self, code):
         current = self.current(code)
@@ -347,11 +357,7 @@ class CodeCurve:
 
 
 def _cell_matrix():
-    rows = []
-    for code in range(CODES):
-        bits = bits_of(code)
-        rows.append([1.0] + bits + [bit * bits[4] for bit in bits[:4]])
-    return np.array(rows, float)
+    return np.array([np.append(1.0, cell_row(code)) for code in range(CODES)])
 
 
 def fit_code_curve(gm):
@@ -361,18 +367,22 @@ def fit_code_curve(gm):
         raise ModelError(f"tuning sweep: expected {CODES} positive gm values")
     cells = _cell_matrix()
 
+    count = len(DAC_CELLS)
+
     # start from the linear fit
     start = np.linalg.lstsq(cells, gm, rcond=None)[0]
 
     def error(parameters):
-        current = cells[:, 1:] @ parameters[1:10]
-        return (parameters[0] + current + parameters[10] * current ** 2 - gm) / gm[CODES // 2]
+        current = cells[:, 1:] @ parameters[1:count + 1]
+        return (parameters[0] + current + parameters[count + 1] * current ** 2 - gm) / gm[CODES // 2]
 
-    found = optimize.least_squares(error, np.append(start, 0.0), x_scale="jac")
+    # Tight tolerances, because the linear start already lies within about 1e-5 of the sweep and the
+    # default gradient test would stop there with no curvature.
+    found = optimize.least_squares(error, np.append(start, 0.0), x_scale="jac", ftol=1e-15, xtol=1e-15, gtol=1e-15)
     if not found.success:
         raise ModelError(f"code-to-gm fit did not converge: {found.message}")
     parameters = found.x
-    curve = CodeCurve(parameters[0], parameters[1:6], parameters[6:10], parameters[10], 0.0)
+    curve = CodeCurve(parameters[0], parameters[1:count + 1], parameters[count + 1], 0.0)
     curve.residual = float(np.max(np.abs(curve.table() - gm)))
     return curve
 

@@ -1,6 +1,7 @@
 # Tests of the filter model's arithmetic
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -150,14 +151,32 @@ def test_search_tries_midscale_first():
     assert tried == [16, 8, 12, 10, 9]
 
 
-def synthetic_gm(bit3_units=8.0):
+# cell weights of ip/dac.py in units, rounded
+SYNTHETIC_CELLS = {
+    (0,): 0.75, (1,): 1.51, (2,): 3.09, (3,): 6.49, (4,): 14.23,
+    (1, 0): 0.04, (2, 0): 0.07, (3, 0): 0.12, (4, 0): 0.32, (2, 1): 0.11, (3, 1): 0.29, (4, 1): 0.61,
+    (3, 2): 0.59, (4, 2): 1.30, (4, 3): 2.68,
+    (4, 1, 0): 0.01, (3, 2, 0): 0.01, (4, 2, 0): 0.01, (4, 3, 0): 0.06, (3, 2, 1): 0.01, (4, 2, 1): 0.06,
+    (4, 3, 1): 0.10, (4, 3, 2): 0.22,
+}
+
+
+def synthetic_gm(bit3_units=SYNTHETIC_CELLS[(3,)]):
+    cells = dict(SYNTHETIC_CELLS)
+    cells[(3,)] = bit3_units
     units = []
     for code in range(model.CODES):
         bits = model.bits_of(code)
-        low = bits[0] + 2 * bits[1] + 4 * bits[2] + bit3_units * bits[3]
-        units.append(57 + low + bits[4] * (16.25 + 0.25 * (code & 15)))
+        units.append(56.37 + sum(weight for cell, weight in cells.items() if all(bits[bit] for bit in cell)))
     units = np.array(units)
-    return 5.0e-6 * units - 1.0e-8 * (units - 73) ** 2
+    return 1e-6 * (0.0078 * units ** 2 + 6.48 * units - 159.8)
+
+
+def test_model_knows_the_dac_cells():
+    netlist = (model.ROOT / "ip" / "dac.spice").read_text()
+    names = re.findall(r"^xmut(\d+) ", netlist, re.MULTILINE)
+    assert names == ["".join(str(bit) for bit in cell) for cell in model.DAC_CELLS]
+    assert set(model.DAC_CELLS) == set(SYNTHETIC_CELLS)
 
 
 def test_code_curve_fit_and_search_on_a_monotonic_curve():
@@ -167,12 +186,12 @@ def test_code_curve_fit_and_search_on_a_monotonic_curve():
     count, misses, steps, falls = model.check_codes(curve)
     assert count == 31 * 10 + 3
     assert misses == [] and falls == []
-    assert steps.min() > 1.0
+    assert steps.min() > 2.0 and steps.max() < 3.0
 
 
 def test_code_curve_shows_a_short_binary_cell():
-    # bit 3 built from four units: code 8 falls below code 7
-    curve = model.fit_code_curve(synthetic_gm(bit3_units=4.0))
+    # bit 3 built with bit 2's size: code 8 falls below code 7
+    curve = model.fit_code_curve(synthetic_gm(bit3_units=SYNTHETIC_CELLS[(2,)]))
     count, misses, steps, falls = model.check_codes(curve)
     assert falls == [7, 23] and steps[7] < 0
 
