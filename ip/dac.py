@@ -23,6 +23,9 @@ GENERATOR_CASCODE_GATE = "vcl"
 QUARTER_SCALE_LOOP = True       # quarter-scale loop copies
 KICK_WIDTH = 1                  # start-up kick width
 LONGEST_FINGER = 16             # longest finger of a fractional cell, stacked beyond it
+DUMP = 'dump'                   # node that takes the current of the cells switched off
+DUMP_DIODE_WIDTH = 2
+DUMP_DIODE_LENGTH = 2
 
 # Array cells in units, keyed by the code bits that must all be high to switch a cell on.
 # gm grows about as the 1.7th power of the array current, so equal ratios of gm need a
@@ -200,22 +203,27 @@ def array(side, output, unit_gate):
     lines.append('')
     lines.append(f'* {output} array, one cell a product of code bits')
     lines.append('* A cell reaches vtune through one series switch for each of its bits, and is dumped')
-    lines.append('* to vss through parallel ones while any of them is low.')
+    lines.append('* through parallel ones while any of them is low.')
     for bits, units in CELLS.items():
         name = side + ''.join(str(bit) for bit in bits)
         source = f's{name}'
         current_source(name, f'c{name}', units, unit_gate)
         cascode(f'xmk{name}', f'c{name}', source, units)
+        width = 1 if units >= 1 else 0.42
         node = source
         for index, bit in enumerate(bits):
-            last = index == len(bits) - 1
-            after = output if last else f't{name}{index}'
+            after = output if index == len(bits) - 1 else f't{name}{index}'
             switch = f'xmso{name}' if len(bits) == 1 else f'xmso{name}_{bit}'
-            lines.append(pmos(switch, after, f'db{bit}', node, 1, 0.35, 1, True))
+            lines.append(pmos(switch, after, f'db{bit}', node, width, 0.35, 1, True))
             node = after
         for bit in bits:
             switch = f'xmsd{name}' if len(bits) == 1 else f'xmsd{name}_{bit}'
-            lines.append(pmos(switch, 'vss', f'd{bit}', source, 1, 0.35, 1, True))
+            lines.append(pmos(switch, DUMP, f'd{bit}', source, width, 0.35, 1, True))
+    lines.append('')
+    lines.append('* dump diode')
+    lines.append('* The cells dump into a diode rather than vss, so a cell that turns on moves its source node')
+    lines.append('* a few hundred mV instead of the whole of vtune, and takes less charge from vtune.')
+    lines.append(nmos('xmdump', DUMP, DUMP, 'vss', DUMP_DIODE_WIDTH, DUMP_DIODE_LENGTH, 1))
     lines.append('')
 
 
