@@ -24,8 +24,8 @@ xcc vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The series switch copies the feed switches' drop, so the three branches see the same drain voltage.
 xmp_ref pr vg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
 xmp_rsw vx cal_enb pr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-* Pieces of 5.73 by 5.81 keep the old unit's 402 ohm at five times its area. The contact heads
-* set most of a piece's mismatch and shrink only with its width.
+* Pieces of 5.73 by 5.81 um, 402 ohm. The contact heads set most of a piece's mismatch and it
+* falls only with the width, so the pieces take the widest of the kit's drawn widths.
 xrr1 vx r1 vss sky130_fd_pr__res_high_po w=5.73 l=5.81
 xrr2 r1 r2 vss sky130_fd_pr__res_high_po w=5.73 l=5.81
 xrr3 r2 r3 vss sky130_fd_pr__res_high_po w=5.73 l=5.81
