@@ -20,8 +20,8 @@ vd1 d1 0 0
 vd0 d0 0 0
 xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 cwtune vtune 0 60f
-* gate load of the filter and the servo's sensing integrators on the tuning line
-cfilter vtune 0 0.53p
+* gate load of the filter's four integrators on the tuning line
+cfilter vtune 0 0.9p
 
 * logic drive as the logic's: pre falls half a period before the step and win half a period
 * after it, so the ramp runs two periods, and chop swaps at the falling edge inside the step
@@ -41,8 +41,8 @@ rwin win0 win 100
 xladder vdd 0 vref vbn cal_en vsp vsn vpp vpn ladder
 
 * zero step: both step inputs from vref through one ladder unit
-xrzp vref vzp 0 sky130_fd_pr__res_high_po w=2.85 l=2.27
-xrzn vref vzn 0 sky130_fd_pr__res_high_po w=2.85 l=2.27
+xrzp vref vzp 0 sky130_fd_pr__res_high_po w=5.73 l=5.81
+xrzn vref vzn 0 sky130_fd_pr__res_high_po w=5.73 l=5.81
 xrep vdd 0 vtune vcn vbn vref vzp vzn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
 
 * comparator load on the replica outputs

@@ -19,8 +19,8 @@ vd1 d1 0 0
 vd0 d0 0 0
 xdac vdd 0 vbp vcp vref d4 d3 d2 d1 d0 pd vtune dac
 cwtune vtune 0 60f
-* gate load of the filter and the servo's sensing integrators on the tuning line
-cfilter vtune 0 0.53p
+* gate load of the filter's four integrators on the tuning line
+cfilter vtune 0 0.9p
 
 * logic levels inside the ramp (win high, pre low), chop set by the control section
 ven en0 0 {vdd}

@@ -20,8 +20,7 @@ TRACK = ROOT / "benches" / "budget" / "track.sp"
 QUIET = "1e6"
 
 # Device groups of the tracking bench, by the subcircuits whose devices keep their mismatch, or by
-# the roles of the filter integrator's devices. integrator_sense is the integrator as the servo's
-# sensing cells use it.
+# the roles of the filter integrator's and the replica's devices.
 GROUPS = {
     "all": None,
     "filter_input": {"integrator": {"input"}},
@@ -38,7 +37,7 @@ GROUPS = {
     "replica": {"replica", "replica_inv", "replica_inv4", "replica_nand", "replica_tg", "replica_tgw",
                 "replica_tgs", "replica_cmfb"},
     "filter": {"integrator", "cmfb", "filter"},
-    "servo": {"integrator_sense", "cmsense", "cmservo"},
+    "servo": {"cmservo"},
     "ladder": {"ladder"},
     "tuning": {"dac", "bias"},
 }
@@ -98,31 +97,6 @@ def quiet_line(line):
     return MULT.sub("", line.rstrip()) + f" mult={QUIET}"
 
 
-def split_sense(text):
-    """Give the servo's sensing cells their own copy of the integrator, so that a group can hold
-    the filter's integrators apart from them. Renaming a definition leaves the draws in order."""
-    lines = text.split("\n")
-    copies = []
-    block = None
-    inside_sense = False
-    for index, line in enumerate(lines):
-        opened = SUBCKT.match(line)
-        if opened:
-            inside_sense = opened[1].lower() == "cmsense"
-            if opened[1].lower() == "integrator":
-                block = [line.replace(opened[1], "integrator_sense", 1)]
-                continue
-        if block is not None:
-            block.append(line)
-            if ENDS.match(line):
-                copies.extend(block + [""])
-                block = None
-            continue
-        if inside_sense and line[:1].lower() == "x" and line.split()[-1].lower() == "integrator":
-            lines[index] = line.rsplit(None, 1)[0] + " integrator_sense"
-    return "\n".join(lines + copies)
-
-
 def mask(text, keep):
     """Silence the mismatch of every kit device outside the subcircuits in keep (None keeps all)."""
     if keep is None:
@@ -154,7 +128,7 @@ def circuit_of(deck_text):
 
 def track_deck(folder, group):
     keep = GROUPS[group]
-    cells = split_sense(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (folder / "cells_masked.spice").write_text(mask(cells, keep))
     circuit = circuit_of(RAMP.read_text())
     for include in re.findall(r"^\.include\s+(\S+)", circuit, re.M | re.I):

@@ -24,6 +24,8 @@ TARGET_HZ = 40e6
 # lands on the nearest code.
 CENTRING_CODES = 0.5
 SAMPLER_F = 0.3e-12
+# the common-mode servo's sensing gates on each output (cmoffset bench, 52 to 55 fF over the corners)
+SENSE_F = 53e-15
 SOURCE_OHMS = 50.0
 FIT_HIGH_HZ = 40e6
 HD_FREQUENCY = 5e6
@@ -260,7 +262,7 @@ def node_capacitors(nodes, ca, dw, c_out, c_in):
     cell_mim = plate(nodes.cell_plates)
     cell_fixed = c_out - cell_mim
     values = []
-    for node, extra in (("v1p", 0.0), ("outp", SAMPLER_F)):
+    for node, extra in (("v1p", 0.0), ("outp", SAMPLER_F + SENSE_F)):
         outputs = nodes.filter.outputs.get(node, 0)
         inputs = nodes.filter.inputs.get(node, 0)
         mim = plate(nodes.filter.plates.get(node, [])) + outputs * cell_mim

@@ -23,9 +23,6 @@ xr1 a vss vss sky130_fd_pr__res_high_po w=2.85
 .subckt integrator vdd vss inp inn outp outn vref vtune vcn vcp vbn
 X4 outn vss sky130_fd_pr__cap_mim_m3_1 l=4.5 w=4.5
 .ends integrator
-.subckt cmsense vdd vss vrefc vtune vcn vcp vbn cm
-xint1 vdd vss cm cm cm cm vrefc vtune vcn vcp vbn integrator
-.ends cmsense
 """
 
 
@@ -51,21 +48,9 @@ def test_mask_of_every_group_leaves_the_netlist_alone():
     assert budget.mask(NETLIST, None) == NETLIST
 
 
-def test_sensing_cells_get_their_own_integrator():
-    split = budget.split_sense(NETLIST)
-    assert ".subckt integrator_sense vdd vss" in split
-    assert "xint1 vdd vss cm cm cm cm vrefc vtune vcn vcp vbn integrator_sense" in split
-    # the filter's definition stays, so the filter group keeps its draws apart
-    masked = budget.mask(split, {"integrator_sense", "cmsense"})
-    sense = masked[masked.index(".subckt integrator_sense"):]
-    assert "X4 outn vss sky130_fd_pr__cap_mim_m3_1 l=4.5 w=4.5\n" in sense
-    filter_cell = masked[masked.index(".subckt integrator "):masked.index(".ends integrator")]
-    assert "mult=1e6" in filter_cell
-
-
 def test_every_group_names_a_known_cell():
     known = {"replica", "replica_inv", "replica_inv4", "replica_nand", "replica_tg", "replica_tgw", "replica_tgs",
-             "replica_cmfb", "integrator", "integrator_sense", "cmfb", "filter", "cmsense", "cmservo", "ladder",
+             "replica_cmfb", "integrator", "cmfb", "filter", "cmservo", "ladder",
              "dac", "bias"}
     for name, cells in budget.GROUPS.items():
         assert cells is None or set(cells) <= known, name
