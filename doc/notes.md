@@ -113,3 +113,17 @@ The lower loop gain costs common-mode offset. At window opening the loop must ta
 **Noise analysis aborted in the integrator fit.** After the DC sweep of the output current the `.noise` operating point did not converge, and a `save` list placed before it left the noise analysis nothing to save. The fit deck now runs the noise first, then the AC and the DC sweep.
 
 **Sweep results lost between analyses.** Vectors first set with `let` after an analysis belong to that analysis's plot and vanish at the next one. The fit and search decks create them in the constant plot before the first analysis. Note also that `ac lin 2` gives one point in ngspice, so the tuning fit asks for three (1, 20.5 and 40 MHz) and reads the first and the last.
+
+## Mismatch budget
+
+**The budget's tracking bench.** `make budget` measures each term of the calibrated cutoff's sigma on its own bench over ten fixed-seed samples at tt. The tracking bench (`benches/budget/track.sp`, run by `soutra/budget.py`) takes the `ramp` bench's circuit and reads the filter's cutoff error at code 16 less the replica's ramp error there, which is the error that the search leaves in the calibrated cutoff. A group's mismatch is kept and every other kit device gets `mult=1e6`, which scales its draw by 1/1000 but draws it all the same, so each group sees the same draws as with every group on. The bench prints one replica input device's threshold shift to show it: -1.836 mV with the replica's group on and with every group on in sample 1, and -0.0018 mV with only the filter's group on.
+
+**The filter's triodes set most of its term.** On the circuits of commit 643212c (`signoff sim benches/budget.toml ... --corner tt --samples 10`), the groups gave 1.83% sigma for the filter's integrators, 1.47% for the replica, 0.95% for the ladder, 0.65% for the three sensing integrators and the servo, 0.22% for the DAC and bias, and 3.13% with every group on. Split by role, the filter's triodes alone gave 1.51% and its input devices 0.16%. Each half's triode was one w=6 finger of 3 um2. It is now two chains of two w=6 fingers in series, four times the area at the same conductance and in the same model bin as the replica's chains, drawn P N N P about the row's centre with uncontacted series nodes. The drawn integrator passed DRC, LVS and its own configuration at once (`signoff run signoff/integrator.toml`, SIGNOFF PASS), and its excess phase at tt went from 0.37 to -0.16 degrees, because the larger source node adds a little lead (`integrator` bench on the extracted cell).
+
+**The replica's term is spread over every role.** The replica's devices gave 0.53% (inputs), 0.60% (triodes) and 0.66% (loads and cascodes) of its 1.47%, and the CMFF, the capacitive CMFB and the switches the rest. In sample 9 every role moved the replica slow together, which made the 3.8% outlier of that sample. No single device is to blame, so the replica is sized for matching as a whole.
+
+**The output node's common mode was left to OTA4's own CMFB.** A bench of the filter with its servo (`cmoffset`, ten samples at tt) put the output node's common-mode offset at 8.45 mV sigma, OTA4's CMFB offset less the mean of the three sensing cells, which is 1.18% sigma of the cutoff through OTA3's gm. Meeting 0.2% through the CMFB would need about 25 times its device area in every integrator. The servo now senses the output node itself with a differential-difference pair (standard-Vt 8/2 devices, an lvt 8/8 mirror), so only its own offset is left: 1.23 mV and 0.169% (`cmoffset`, ten samples at tt), at a cost of 53 fF of gate on each side of C2, and the three sensing integrators and their 1.7 mW are gone (2.57 mW at tt on the calibrate bench). The first try, a standard-Vt 4/4 mirror, sat its diode at 0.43 V, near the pairs' triode edge, and held the output 5.9 mV off. A servo on all four integrators' references then stuck after power-down: vrefc fell to 0.25 V, v1 followed to 0.33 V, and the second integrator could no longer pull its outputs down. Only the second integrator's CMFB now takes vrefc, which is the one whose outputs the servo senses. Row `cm_start` holds the start-up from power-down.
+
+**An exponential DAC.** Steps of equal ratio from 0.65 to 1.35 of 355 uS need 2.38% a code, and gm follows about the 1.7th power of the array current, so the array current must itself be exponential. The array is a 56.39-unit base and 23 cells, each on when all of its code bits are high (five single bits, ten pairs and eight triples), with weights first set from the measured gm-to-current law and then trimmed over ten tuning-bench runs at tt, because the short long-length fingers do not follow W/L exactly. gm now steps by 2.377 to 2.399% over 0.649 to 1.351 of 355 uS at tt (`tuning` bench). The first cut missed `tuning_settle` at the hot corners (0.218% at ss_hot), because on the step from 16 to 15 twelve cells switch on at once and each one's source node took its charge from vtune, a 45 mV dip with a 13 ns time constant. Idle cells now dump into an NMOS diode instead of vss, and cells under one unit use narrow switches (0.026% at ss_hot). The model's fit then stopped at its first point, because the linear start was already within 1e-5 of the sweep; its tolerances are 1e-15.
+
+**Ladder pieces.** The ladder's ratio rested on ten small units. Every resistor is now a 5.73 by 5.81 um piece of 402 ohm, the widest drawn width, because the kit's head term sets most of res_high_po's mismatch and shrinks only with width. The string is twenty units of two pieces in parallel, with the threshold across twenty and the step across four, so the ratio stays 5.0 and the taps keep 2 kohm and 400 ohm. The ratio's sigma fell from 0.415% to 0.145% (`ladder` bench, ten samples at tt, different draws), and the loop's margin from 63.1 to 58.4 degrees at tt (51.5 at ss_cold) with the larger resistors' capacitance.
