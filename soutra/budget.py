@@ -180,7 +180,7 @@ def track(group):
 # (label, row, kind). A sigma row gives its figure's sigma over the samples; the truncation is the
 # nominal landing step spread evenly over one step.
 TERMS = [
-    ("comparator trip point at the replica's capacitors", "budget_comparator", "sigma"),
+    ("comparator trip point at the replica's capacitors", "comparator_trip", "sigma"),
     ("replica devices", "budget_replica", "sigma"),
     ("filter integrators, gm, C and common mode", "budget_filter", "sigma"),
     ("common-mode servo", "budget_servo", "sigma"),
@@ -190,7 +190,7 @@ TERMS = [
 ]
 DETAILS = [
     ("replica zero-step drift (part of the replica's term)", "replica_drift", "sigma"),
-    ("output node's common mode (part of the filter's and servo's terms)", "budget_cm", "sigma"),
+    ("output node's common mode (part of the filter's and servo's terms)", "cm_offset", "sigma"),
     ("ladder ratio on the ladder bench", "budget_ladder_ratio", "sigma"),
 ]
 TOTAL = ("every group's mismatch at once (tracking bench)", "budget_all", "sigma")
