@@ -46,7 +46,7 @@ xrzn vref vzn 0 sky130_fd_pr__res_high_po w=2.85 l=2.27
 xrep vdd 0 vtune vcn vbn vref vzp vzn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
 
 * comparator load on the replica outputs
-xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
+xcmp vdd 0 cmpp cmpn vbn cal_en pre cmp comparator
 
 .control
 save v(outp) v(outn) v(vpp) v(vpn)

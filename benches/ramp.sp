@@ -51,7 +51,7 @@ rwin win0 win 100
 * replica on the filter's tuning line, as in the top level
 xladder vdd 0 vref vbn cal_en vsp vsn vpp vpn ladder
 xrep vdd 0 vtune vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
-xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
+xcmp vdd 0 cmpp cmpn vbn cal_en pre cmp comparator
 
 .control
 * sweep vectors live in the constant plot, so they outlast each analysis

@@ -37,7 +37,7 @@ rwin win0 win 100
 * ladder, replica and its comparator
 xladder vdd 0 vref vbn cal_en vsp vsn vpp vpn ladder
 xrep vdd 0 vtune vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn replica
-xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
+xcmp vdd 0 cmpp cmpn vbn cal_en pre cmp comparator
 
 * window state at DC
 * Inside the window the sense node and both outputs have no DC path, so inductors hold them

@@ -2,10 +2,10 @@ Comparator trip point at the replica's capacitors
 * Every device outside the comparator carries mult=1e6. The kit divides only the mismatch
 * by sqrt(mult), so the sampling network draws none and the trip point is the comparator's own.
 .param tclk=20n edge=0.2n
-.param tpre=30n
+.param tprev=10n
+.param tpre={tprev+8*tclk}
 .param tend={tpre+2*tclk}
-.param tread={tend+1.5*tclk}
-.param dend=0 vcm=0.9
+.param dend=0 dprev=0.1 vcm=0.9
 .csparam vddc={vdd}
 
 * supply, reference current and vref
@@ -19,18 +19,23 @@ vvref vref0 0 {vcm}
 rvref vref0 vref 50
 xbias vdd 0 iref pd vbn vbp vcn vcp bias
 
-* logic drive: pre falls as win rises, the ramp runs two periods, and chop stays high one
-* period after it while the comparator samples
-vpre pre0 0 pwl(0 {vdd} {tpre} {vdd} {tpre+edge} 0)
+* logic drive, two trials as the logic runs them
+* pre falls as win rises, the ramp runs two periods, and chop stays high one period after it
+* while the comparator samples. pre rises again half a period after the read and holds four
+* periods. The first trial ends at dprev and leaves the comparator decided before the second.
+vpre pre0 0 pwl(0 {vdd} {tprev} {vdd} {tprev+edge} 0 {tprev+4*tclk} 0 {tprev+4*tclk+edge} {vdd}
++ {tpre} {vdd} {tpre+edge} 0)
 rpre pre0 pre 100
-vwin win0 0 pwl(0 0 {tpre} 0 {tpre+edge} {vdd} {tend} {vdd} {tend+edge} 0)
+vwin win0 0 pwl(0 0 {tprev} 0 {tprev+edge} {vdd} {tprev+2*tclk} {vdd} {tprev+2*tclk+edge} 0
++ {tpre} 0 {tpre+edge} {vdd} {tend} {vdd} {tend+edge} 0)
 rwin win0 win 100
-vchop chop0 0 pwl(0 0 {tpre+tclk} 0 {tpre+tclk+edge} {vdd} {tend+tclk} {vdd} {tend+tclk+edge} 0)
+vchop chop0 0 pwl(0 0 {tprev+tclk} 0 {tprev+tclk+edge} {vdd} {tprev+3*tclk} {vdd} {tprev+3*tclk+edge} 0
++ {tpre+tclk} 0 {tpre+tclk+edge} {vdd} {tend+tclk} {vdd} {tend+tclk+edge} 0)
 rchop chop0 chop 100
 
-* ramp end levels and the precharge taps
-vendp endp 0 {vcm+dend/2}
-vendn endn 0 {vcm-dend/2}
+* ramp end levels, set while the window is shut, and the precharge taps
+vendp endp 0 pwl(0 {vcm+dprev/2} {tprev+5*tclk} {vcm+dprev/2} {tprev+5*tclk+1n} {vcm+dend/2})
+vendn endn 0 pwl(0 {vcm-dprev/2} {tprev+5*tclk} {vcm-dprev/2} {tprev+5*tclk+1n} {vcm-dend/2})
 vtapp tapp 0 {vcm+0.201}
 vtapn tapn 0 {vcm-0.201}
 
@@ -99,15 +104,15 @@ xmrstn_n vref pre cmpn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 xmrstn_p vref preb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1e6
 
 * comparator, read by a flop
-xcmp vdd 0 cmpp cmpn vbn cal_en cmp comparator
+xcmp vdd 0 cmpp cmpn vbn cal_en pre cmp comparator
 cflop cmp 0 5f
 
 .control
 * vectors in the constant plot outlast each analysis
 let half = vddc/2
 let thr = 0.402
-let tend = 70n
-let tread = 100n
+let tend = 210n
+let tread = 240n
 let least = 0.006*thr
 let low = -32m
 let high = 32m
@@ -118,21 +123,21 @@ let trip_mv = 0
 let trip_pct = 0
 let trip_edge = 0
 let dtest = 0
+let dother = 0
 let late = 0
 let decide_rise_ns = 0
 let decide_fall_ns = 0
 let high_read = 0
 let low_read = 0
-let share = 0
-save v(cmp) v(cmpp) v(cmpn)
+save v(cmp)
 
-* bisect the trip point, twelve halvings of a fixed range
+* bisect the trip point, twelve halvings of a fixed range, each trial after a high decision
 while count < 12
   let mid = (low + high)/2
   alterparam dend = $&mid
   reset
-  tran 20p 101n
-  meas tran decision find v(cmp) at=100n
+  tran 20p 241n
+  meas tran decision find v(cmp) at=240n
   if decision > half
     let high = mid
   else
@@ -147,36 +152,38 @@ let trip_pct = trip/thr*100
 let trip_edge = (trip lt -31.9m) + (trip gt 31.9m)
 print trip_mv trip_pct trip_edge
 
-* decision time at a quarter code step either side of the trip point
+* decision time at a quarter code step either side of the trip point, after a decision the
+* other way, to within 5% of the supply from the rail it settles on
 let dtest = trip + least
+let dother = -0.1
 alterparam dend = $&dtest
+alterparam dprev = $&dother
 reset
-tran 20p 101n
-let wrong = v(cmp) lt half
+tran 20p 241n
+let wrong = v(cmp) lt 0.95*vddc
 let late = vecmax(time*wrong*(time gt tend)*(time le tread))
 let decide_rise_ns = (late - tend)*1e9
 if late < tend
   let decide_rise_ns = 0
 end
-meas tran cmp_read find v(cmp) at=100n
-meas tran cmpp_read find v(cmpp) at=100n
-meas tran cmpn_read find v(cmpn) at=100n
+meas tran cmp_read find v(cmp) at=240n
 let high_read = cmp_read
-let share = (cmpp_read - cmpn_read)/dtest
 
 let dtest = trip - least
+let dother = 0.1
 alterparam dend = $&dtest
+alterparam dprev = $&dother
 reset
-tran 20p 101n
-let wrong = v(cmp) gt half
+tran 20p 241n
+let wrong = v(cmp) gt 0.05*vddc
 let late = vecmax(time*wrong*(time gt tend)*(time le tread))
 let decide_fall_ns = (late - tend)*1e9
 if late < tend
   let decide_fall_ns = 0
 end
-meas tran cmp_read find v(cmp) at=100n
+meas tran cmp_read find v(cmp) at=240n
 let low_read = cmp_read
 let read_ok = (high_read gt half)*(low_read lt half)
-print decide_rise_ns decide_fall_ns read_ok share
+print decide_rise_ns decide_fall_ns read_ok
 .endc
 .end

@@ -29,7 +29,7 @@ xservo vdd vss vref cmv vbn pd vrefc cmservo
 * comes between them. Its capacitor is half a code larger, which centres the search.
 xladder vdd vss vref vbn cal_en_b vsp vsn vpp vpn ladder
 xreplica vdd vss vtune vcn vbn vref vsp vsn vpp vpn pre_b step_b chop_b win_b cal_en_b rampp rampn cmpp cmpn replica
-xcomparator vdd vss cmpp cmpn vbn cal_en_b cmp comparator
+xcomparator vdd vss cmpp cmpn vbn cal_en_b pre_b cmp comparator
 
 * wire loads (estimated, remove when drawn)
 cwtune vtune vss 60f
