@@ -20,9 +20,10 @@ rvref vref0 vref 50
 xbias vdd 0 iref pd vbn vbp vcn vcp bias
 
 * logic drive, two trials as the logic runs them
-* pre falls as win rises, the ramp runs two periods, and chop stays high one period after it
-* while the comparator samples. pre rises again half a period after the read and holds four
-* periods. The first trial ends at dprev and leaves the comparator decided before the second.
+* pre falls as win rises, the ramp runs two periods, and chop stays high one period after it.
+* The comparator samples from the window's end until pre rises again, half a period after the
+* read, and pre then holds four periods. The first trial ends at dprev and leaves the
+* comparator decided before the second.
 vpre pre0 0 pwl(0 {vdd} {tprev} {vdd} {tprev+edge} 0 {tprev+4*tclk} 0 {tprev+4*tclk+edge} {vdd}
 + {tpre} {vdd} {tpre+edge} 0)
 rpre pre0 pre 100
@@ -48,9 +49,17 @@ xmchopb_p chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=
 xmchopb_n chopb chop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
 xmchopd_p chopd chopb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.74 ps=6.74 mult=1e6
 xmchopd_n chopd chopb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
-xmsmpb_pa smpb chopd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmheld_pa held chopb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmheld_pb held heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmheld_na held chopb heldx 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmheld_nb heldx heldb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmheldb_pa heldb preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmheldb_pb heldb held vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmheldb_na heldb preb heldbx 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmheldb_nb heldbx held 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmsmpb_pa smpb held vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
 xmsmpb_pb smpb winb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
-xmsmpb_na smpb chopd smpx 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
+xmsmpb_na smpb held smpx 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
 xmsmpb_nb smpx winb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
 xmsmp_p smp smpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1e6
 xmsmp_n smp smpb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1e6

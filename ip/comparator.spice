@@ -15,6 +15,7 @@ xmtail tail vbn tsw vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=
 xmtail_sw tsw cal_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1 pa inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 xm2 pb inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+* About 16.5 kohm each, a gain near 4.3 at tt with the outputs 0.3 V below vdd.
 xra vdd pa vss sky130_fd_pr__res_high_po w=0.69 l=34
 xrb vdd pb vss sky130_fd_pr__res_high_po w=0.69 l=34
 
@@ -25,6 +26,9 @@ xccb1 pa go sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xccb2 pa go sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * gain stage, 20 uA tail
+* Its offset is stored with the preamp's, so the devices are sized for speed. A standard-Vt 2/1
+* mirror put d1 at 0.65 V at tt, left the tail in triode and the output stage off balance,
+* which moved the trip point by 1.9 mV, so the mirror is low-Vt.
 xmtail2 tail2 vbn tsw2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtail2_sw tsw2 cal_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3 d1 gd tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
