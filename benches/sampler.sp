@@ -102,15 +102,19 @@ xcntrim outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 mult=1e6
 xmcapn 0 outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=7.16 ps=7.16 mult=1e6
 cwn outn 0 20f
 
-* sample gates, and the reset to vref during pre
+* sample gates, and the reset to vref during pre through two slow inverters
+xmrstb_p rstslowb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 mult=1e6
+xmrstb_n rstslowb pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1e6
+xmrst_p rstslow rstslowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 mult=1e6
+xmrst_n rstslow rstslowb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1e6
 xmsmpp_n outp smp cmpp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
 xmsmpp_p outp smpb cmpp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1e6
 xmsmpn_n outn smp cmpn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
 xmsmpn_p outn smpb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1e6
-xmrstp_n vref pre cmpp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
-xmrstp_p vref preb cmpp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1e6
-xmrstn_n vref pre cmpn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
-xmrstn_p vref preb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1e6
+xmrstp_n vref rstslow cmpp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
+xmrstp_p vref rstslowb cmpp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1e6
+xmrstn_n vref rstslow cmpn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
+xmrstn_p vref rstslowb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1e6
 
 * comparator, read by a flop
 xcmp vdd 0 cmpp cmpn vbn cal_en pre cmp comparator
