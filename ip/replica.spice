@@ -236,9 +236,9 @@ xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 p
 * The comparator's input gates would be a third of c_rep and follow no MIM corner, so the
 * comparator is reset to vref during pre and joins the capacitors only after the window. The
 * charge sharing scales the difference but keeps its sign. The comparator stays joined through
-* the read, until pre rises, because its auto-zeroed inputs alone are small enough that the sample
-* gate's turn-off charge moved the trip point by about 1 mV. A latch set by chop and cleared by
-* pre gates the sample, so it stays low where pre falls and win rises on the same edge.
+* the read, until pre rises, so the sample gate's turn-off charge lands on c_rep rather than on
+* the comparator's small inputs. A latch set by chop and cleared by pre gates the sample, so it
+* stays low where pre falls and win rises on the same edge.
 xi_held vdd vss chopb heldb held replica_nand
 xi_heldb vdd vss preb held heldb replica_nand
 xi_smp vdd vss held winb smpb replica_nand
