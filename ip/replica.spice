@@ -245,7 +245,7 @@ xi_smp vdd vss held winb smpb replica_nand
 xi_smpb vdd vss smpb smp replica_inv
 xt_smpp vdd vss outp cmpp smp smpb replica_tg
 xt_smpn vdd vss outn cmpn smp smpb replica_tg
-* The reset gates open about a nanosecond after pre falls, through two slow inverters, so the
+* The reset gates open two slow inverter delays after pre falls, so the
 * comparator's auto-zero has ended before their turn-off charge reaches its inputs.
 xm_rstb_p rstslowb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm_rstb_n rstslowb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
