@@ -234,15 +234,25 @@ xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 p
 
 * comparator sampling
 * The comparator's input gates would be a third of c_rep and follow no MIM corner, so the
-* comparator is reset to vref during pre and joins the capacitors only after the window, for the
-* period in which chop is still high. The charge sharing scales the difference but keeps its
-* sign. chop and win fall on falling edges a period apart, so the sample gate cannot glitch.
-xi_smp vdd vss chopd winb smpb replica_nand
+* comparator is reset to vref during pre and joins the capacitors only after the window. The
+* charge sharing scales the difference but keeps its sign. The comparator stays joined through
+* the read, until pre rises, so the sample gate's turn-off charge lands on c_rep rather than on
+* the comparator's small inputs. A latch set by chop and cleared by pre gates the sample, so it
+* stays low where pre falls and win rises on the same edge.
+xi_held vdd vss chopb heldb held replica_nand
+xi_heldb vdd vss preb held heldb replica_nand
+xi_smp vdd vss held winb smpb replica_nand
 xi_smpb vdd vss smpb smp replica_inv
 xt_smpp vdd vss outp cmpp smp smpb replica_tg
 xt_smpn vdd vss outn cmpn smp smpb replica_tg
-xt_cmprp vdd vss vref cmpp pre preb replica_tg
-xt_cmprn vdd vss vref cmpn pre preb replica_tg
+* The reset gates open two slow inverter delays after pre falls, so the
+* comparator's auto-zero has ended before their turn-off charge reaches its inputs.
+xm_rstb_p rstslowb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm_rstb_n rstslowb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm_rst_p rstslow rstslowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm_rst_n rstslow rstslowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt_cmprp vdd vss vref cmpp rstslow rstslowb replica_tg
+xt_cmprn vdd vss vref cmpn rstslow rstslowb replica_tg
 
 * wire loads (estimated, remove when drawn)
 * Half the extracted integrator's, with the capacitor array's wiring on outp and outn.
