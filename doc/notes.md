@@ -127,3 +127,7 @@ The lower loop gain costs common-mode offset. At window opening the loop must ta
 **An exponential DAC.** Steps of equal ratio from 0.65 to 1.35 of 355 uS need 2.38% a code, and gm follows about the 1.7th power of the array current, so the array current must itself be exponential. The array is a 56.39-unit base and 23 cells, each on when all of its code bits are high (five single bits, ten pairs and eight triples), with weights first set from the measured gm-to-current law and then trimmed over ten tuning-bench runs at tt, because the short long-length fingers do not follow W/L exactly. gm now steps by 2.377 to 2.399% over 0.649 to 1.351 of 355 uS at tt (`tuning` bench). The first cut missed `tuning_settle` at the hot corners (0.218% at ss_hot), because on the step from 16 to 15 twelve cells switch on at once and each one's source node took its charge from vtune, a 45 mV dip with a 13 ns time constant. Idle cells now dump into an NMOS diode instead of vss, and cells under one unit use narrow switches (0.026% at ss_hot). The model's fit then stopped at its first point, because the linear start was already within 1e-5 of the sweep; its tolerances are 1e-15.
 
 **Ladder pieces.** The ladder's ratio rested on ten small units. Every resistor is now a 5.73 by 5.81 um piece of 402 ohm, the widest drawn width, because the kit's head term sets most of res_high_po's mismatch and shrinks only with width. The string is twenty units of two pieces in parallel, with the threshold across twenty and the step across four, so the ratio stays 5.0 and the taps keep 2 kohm and 400 ohm. The ratio's sigma fell from 0.415% to 0.145% (`ladder` bench, ten samples at tt, different draws), and the loop's margin from 63.1 to 58.4 degrees at tt (51.5 at ss_cold) with the larger resistors' capacitance.
+
+**The comparator's offset grew at its floating inputs.** After the charge sharing the comparator's inputs float on the replica's capacitors, and its first stage's swing kicked back through the input devices' gate-drain capacitance. A bench that builds the replica's sampling network from kit devices with their mismatch silenced (`sampler`) and bisects the trip point at the capacitors over two trials, as the logic runs them, gave 5.0 mV sigma at the capacitors, 1.24% of the threshold, over ten samples at tt. The comparator is now auto-zeroed while `pre` holds its inputs at vref: a resistor-loaded preamp with a gain of about 4.3, whose drains swing little and return at the trip point to where they sat during the auto-zero, two unit plates a side that store the offset, and a gain stage whose inputs close onto their own drains during `pre`. The trip point's sigma is 0.19 mV (0.047%) over ten samples at tt, and 0.38 mV (0.096%) in a scratch run with the sampling gates' mismatch on too. A latch set by chop and cleared by pre keeps the comparator on the capacitors through the read. Three things went wrong on the way. A standard-Vt 2/1 mirror in the gain stage put its diode at 0.65 V, left the tail in triode and moved the trip point by 1.87 mV, so the mirror and the output device are low-Vt. The reset gates' turn-off charge arrived before the auto-zero ended, which gave 1.04 mV over ten samples with the sampling gates' mismatch on, so the reset gates now open two slow inverters after `pre` falls. Minimum standard-Vt reset gates were worse (0.81 mV), so they stay low-Vt.
+
+**A deeper triode costs phase.** A triode of three chains of three fingers a half would take the filter's triode term from 0.67% to about 0.45%, but the larger source node gave -1.04 degrees of excess phase at tt (`integrator` bench on the schematic), past the 0.5 degrees of row `ota_phase`, so the integrator keeps two chains of two.
