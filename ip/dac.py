@@ -33,14 +33,14 @@ DUMP_DIODE_LENGTH = 2
 # Products of four or five bits and the two smallest of three (210, 310) are left out.
 # A fraction of a finger is one narrow finger at a longer length, and a long finger's current
 # does not follow its length exactly, so the weights were trimmed on the tuning bench at tt
-# for gm from 0.649 to 1.351 of 355 uS in equal steps (2.38 to 2.40 % a code).
-BASE_UNITS = 56.3882
+# for gm from 0.6496 to 1.3504 of 355 uS in equal steps (2.377 to 2.397 % a code).
+BASE_UNITS = 57.5582
 CELLS = {
-    (0,): 0.7433, (1,): 1.5079, (2,): 3.0947, (3,): 6.4933, (4,): 14.2135,
-    (1, 0): 0.0392, (2, 0): 0.0732, (3, 0): 0.1222, (4, 0): 0.3157, (2, 1): 0.1193, (3, 1): 0.2964,
-    (4, 1): 0.6139, (3, 2): 0.5893, (4, 2): 1.3022, (4, 3): 2.6751,
-    (4, 1, 0): 0.0086, (3, 2, 0): 0.0060, (4, 2, 0): 0.0173, (4, 3, 0): 0.0586, (3, 2, 1): 0.0144,
-    (4, 2, 1): 0.0577, (4, 3, 1): 0.0998, (4, 3, 2): 0.2037,
+    (0,): 0.6852, (1,): 1.4170, (2,): 2.9179, (3,): 6.1283, (4,): 13.4734,
+    (1, 0): 0.0382, (2, 0): 0.0686, (3, 0): 0.1153, (4, 0): 0.2989, (2, 1): 0.1128, (3, 1): 0.2642,
+    (4, 1): 0.5948, (3, 2): 0.5565, (4, 2): 1.2361, (4, 3): 2.6022,
+    (4, 1, 0): 0.0109, (3, 2, 0): 0.0097, (4, 2, 0): 0.0225, (4, 3, 0): 0.0727, (3, 2, 1): 0.0197,
+    (4, 2, 1): 0.0692, (4, 3, 1): 0.1177, (4, 3, 2): 0.2705,
 }
 
 
@@ -179,14 +179,14 @@ lines.append(nmos('xmpdf', 'vtref', 'pd', 'vss', 1, 0.15, 1))
 lines.append('')
 
 
-def current_source(name, drain, units, unit_gate):
+def current_source(name, drain, units, unit_gate, prefix='xmu'):
     for part, (width, length, fingers, stack) in enumerate(finger_parts(units)):
         suffix = '' if part == 0 else 'f'
         top = 'vdd'
         for level in range(stack):
             bottom = drain if level == stack - 1 else f'{drain}x{level}'
-            lines.append(pmos(f'xmu{name}{suffix}{"" if level == 0 else f"s{level}"}', bottom, unit_gate, top, width,
-                              length, fingers))
+            lines.append(pmos(f'{prefix}{name}{suffix}{"" if level == 0 else f"s{level}"}', bottom, unit_gate, top,
+                              width, length, fingers))
             top = bottom
 
 
@@ -197,8 +197,7 @@ def cascode(name, drain, output, units):
 
 def array(side, output, unit_gate):
     lines.append(f'* {output} array, base cell')
-    for part, (width, length, fingers, stack) in enumerate(finger_parts(BASE_UNITS)):
-        lines.append(pmos(f'xmb{side}' + ('f' if part else ''), f'cb{side}', unit_gate, 'vdd', width, length, fingers))
+    current_source(side, f'cb{side}', BASE_UNITS, unit_gate, prefix='xmb')
     cascode(f'xmbk{side}', f'cb{side}', output, BASE_UNITS)
     lines.append('')
     lines.append(f'* {output} array, one cell a product of code bits')
