@@ -151,7 +151,7 @@ def test_search_tries_midscale_first():
     assert tried == [16, 8, 12, 10, 9]
 
 
-# cell weights of ip/dac.py in units, rounded
+# cell weights in units, rounded, of the first trim of ip/dac.py (the present trim differs by a few %)
 SYNTHETIC_CELLS = {
     (0,): 0.75, (1,): 1.51, (2,): 3.09, (3,): 6.49, (4,): 14.23,
     (1, 0): 0.04, (2, 0): 0.07, (3, 0): 0.12, (4, 0): 0.32, (2, 1): 0.11, (3, 1): 0.29, (4, 1): 0.61,

@@ -124,7 +124,7 @@ The lower loop gain costs common-mode offset. At window opening the loop must ta
 
 **The output node's common mode was left to OTA4's own CMFB.** A bench of the filter with its servo (`cmoffset`, ten samples at tt) put the output node's common-mode offset at 8.45 mV sigma, OTA4's CMFB offset less the mean of the three sensing cells, which is 1.18% sigma of the cutoff through OTA3's gm. Meeting 0.2% through the CMFB would need about 25 times its device area in every integrator. The servo now senses the output node itself with a differential-difference pair (standard-Vt 8/2 devices, an lvt 8/8 mirror), so only its own offset is left: 1.23 mV and 0.169% (`cmoffset`, ten samples at tt), at a cost of 53 fF of gate on each side of C2, and the three sensing integrators and their 1.7 mW are gone (2.57 mW at tt on the calibrate bench). The first try, a standard-Vt 4/4 mirror, sat its diode at 0.43 V, near the pairs' triode edge, and held the output 5.9 mV off. A servo on all four integrators' references then stuck after power-down: vrefc fell to 0.25 V, v1 followed to 0.33 V, and the second integrator could no longer pull its outputs down. Only the second integrator's CMFB now takes vrefc, which is the one whose outputs the servo senses. Row `cm_start` holds the start-up from power-down.
 
-**An exponential DAC.** Steps of equal ratio from 0.65 to 1.35 of 355 uS need 2.38% a code, and gm follows about the 1.7th power of the array current, so the array current must itself be exponential. The array is a 56.39-unit base and 23 cells, each on when all of its code bits are high (five single bits, ten pairs and eight triples), with weights first set from the measured gm-to-current law and then trimmed over ten tuning-bench runs at tt, because the short long-length fingers do not follow W/L exactly. gm now steps by 2.377 to 2.399% over 0.649 to 1.351 of 355 uS at tt (`tuning` bench). The first cut missed `tuning_settle` at the hot corners (0.218% at ss_hot), because on the step from 16 to 15 twelve cells switch on at once and each one's source node took its charge from vtune, a 45 mV dip with a 13 ns time constant. Idle cells now dump into an NMOS diode instead of vss, and cells under one unit use narrow switches (0.026% at ss_hot). The model's fit then stopped at its first point, because the linear start was already within 1e-5 of the sweep; its tolerances are 1e-15.
+**An exponential DAC.** Steps of equal ratio from 0.65 to 1.35 of 355 uS need 2.38% a code, and gm follows about the 1.7th power of the array current, so the array current must itself be exponential. The array is a base of about 57.6 units and 23 cells, each on when all of its code bits are high (five single bits, ten pairs and eight triples), with weights first set from the measured gm-to-current law and then trimmed over tuning-bench runs at tt, because the short long-length fingers do not follow W/L exactly. The triode's move to series chains moved the law (gm about as the 1.68th power of the current), and a second trim of 18 runs gives steps of 2.377 to 2.397% over 0.6496 to 1.3504 of 355 uS at tt (`tuning` bench). Once the base's fraction finger needed a stack, it was written as one segment of it, with several times its current, so the base now uses the cells' own stacking code. The first cut missed `tuning_settle` at the hot corners (0.218% at ss_hot), because on the step from 16 to 15 twelve cells switch on at once and each one's source node took its charge from vtune, a 45 mV dip with a 13 ns time constant. Idle cells now dump into an NMOS diode instead of vss, and cells under one unit use narrow switches (0.026% at ss_hot). The model's fit then stopped at its first point, because the linear start was already within 1e-5 of the sweep; its tolerances are 1e-15.
 
 **Ladder pieces.** The ladder's ratio rested on ten small units. Every resistor is now a 5.73 by 5.81 um piece of 402 ohm, the widest drawn width, because the kit's head term sets most of res_high_po's mismatch and shrinks only with width. The string is twenty units of two pieces in parallel, with the threshold across twenty and the step across four, so the ratio stays 5.0 and the taps keep 2 kohm and 400 ohm. The ratio's sigma fell from 0.415% to 0.145% (`ladder` bench, ten samples at tt, different draws), and the loop's margin from 63.1 to 58.4 degrees at tt (51.5 at ss_cold) with the larger resistors' capacitance.
 
