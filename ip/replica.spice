@@ -4,11 +4,17 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends replica_inv
 
-* inverter for the wide input gates, four times the width
-.subckt replica_inv4 vdd vss a y
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.74 ps=6.74
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends replica_inv4
+* inverter for the precharge and window gates, twice the width
+.subckt replica_inv2 vdd vss a y
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends replica_inv2
+
+* inverter for the wide input gates, eight times the width
+.subckt replica_inv8 vdd vss a y
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.74 ps=6.74
+.ends replica_inv8
 
 .subckt replica_nand vdd vss a b y
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,16 +28,24 @@ xmnb x b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 * difference-pair sensor, so the common mode is sensed on capacitors instead.
 * The sense node is reset to vref outside the ramp, with the outputs
 * held on the threshold taps, and the loop holds that common mode through it.
+* Plates and devices are twice the half-scale replica's, as are the OTA and c_rep, so the
+* loop keeps its crossover and margin.
 .subckt replica_cmfb vdd vss outp outn vref vbn a rst rstb
 xcsp1 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsp2 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsp3 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsp4 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsp5 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsp6 outp cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsn1 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsn2 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsn3 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsn4 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsn5 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsn6 outn cm sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xrs vdd vss cm vref rst rstb replica_tg
 
-* sense node load, ten unit plates
+* sense node load, twenty unit plates
 * The load takes the sense ratio from 0.79 to 0.34, which puts the crossover well below
 * the node a and cascode poles. A smaller tail or pair would lower it too, but would also
 * change the pair's balanced output current, and with it node a, the precharge and the ramp.
@@ -45,13 +59,23 @@ xcload7 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcload8 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcload9 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcload10 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload11 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload12 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload13 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload14 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload15 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload16 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload17 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload18 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload19 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcload20 cm vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* pair and mirror into node a, four reference units
-xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-xmo m cm t vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
-xmr a vref t vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
-xmm m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-xma a m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+* pair and mirror into node a, eight reference units
+xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+xmo m cm t vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+xmr a vref t vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+xmm m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
+xma a m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 .ends replica_cmfb
 
 * transmission gate, on when en is high
@@ -60,33 +84,39 @@ xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps
 xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends replica_tg
 
-* input gate, four times the width
-* The input gates charge each input's 30 fF through the step and chopper gates; at the chop the
+* window and preset gate, twice the width
+.subckt replica_tg2 vdd vss a b en enb
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+.ends replica_tg2
+
+* input gate, eight times the width
+* The input gates charge each input's 60 fF through the step and chopper gates; at the chop the
 * time they take is lost from the ramp, and it grows at the slow corners.
 .subckt replica_tgw vdd vss a b en enb
-xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
 .ends replica_tgw
 
 * precharge gate, sized so its turn-off charge cancels that of the window gate
 .subckt replica_tgs vdd vss a b en enb
-xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=7.02 ps=7.02
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.35 nf=2 ad=0.928 as=0.928 pd=7.02 ps=7.02
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=2 ad=1.86 as=1.86 pd=13.6 ps=13.6
 .ends replica_tgs
 
 .subckt replica vdd vss vtune vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn
 
 * control decode
 xi_en vdd vss cal_en cal_enb replica_inv
-xi_pre vdd vss pre preb replica_inv
+xi_pre vdd vss pre preb replica_inv2
 * step and chop drive four wide gates each, so both phases come from local inverters. With
 * the top level's kit buffers driving the gates directly, their slow edges took 1.7% (step)
 * and 1.5% (chop) off the ramp at tt.
-xi_step vdd vss step stepb replica_inv4
-xi_stepd vdd vss stepb stepd replica_inv4
-xi_chop vdd vss chop chopb replica_inv4
-xi_chopd vdd vss chopb chopd replica_inv4
-xi_win vdd vss win winb replica_inv
+xi_step vdd vss step stepb replica_inv8
+xi_stepd vdd vss stepb stepd replica_inv8
+xi_chop vdd vss chop chopb replica_inv8
+xi_chopd vdd vss chopb chopd replica_inv8
+xi_win vdd vss win winb replica_inv2
 * The ramp runs while win is high and pre is low. The sense node is reset outside it.
 xi_rst vdd vss preb win rst replica_nand
 xi_rstb vdd vss rst rstb replica_inv
@@ -94,11 +124,12 @@ xi_rstb vdd vss rst rstb replica_inv
 * bias gates, off when disabled
 xt_vcn vdd vss vcn vcnr cal_en cal_enb replica_tg
 xm_vcnoff vcnr cal_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PMOS cascode gate, a copy of the bias cell's diode on a reference unit
+* PMOS cascode gate, a copy of the bias cell's diode on two reference units
 * Gating the shared vcp onto these cascode gates at cal_en dumped their charge on the line that
-* the DAC uses too. The copy carries no current while vbnr is off.
-xmcpn vcpr vbnr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcpd vcpr vcpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.35 l=1 ad=0.392 as=0.392 pd=3.28 ps=3.28
+* the DAC uses too. The copy carries no current while vbnr is off. It is twice the bias cell's
+* diode, so it charges the doubled cascode gates as fast as before.
+xmcpn vcpr vbnr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmcpd vcpr vcpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 nf=2 ad=0.783 as=0.783 pd=6.56 ps=6.56
 xt_vbn vdd vss vbn vbnr cal_en cal_enb replica_tg
 xm_vbnoff vbnr cal_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -119,20 +150,24 @@ xt_ib vdd vss inn inb chopb chopd replica_tgw
 xt_iax vdd vss inn ina chopd chopb replica_tgw
 xt_ibx vdd vss inp inb chopd chopb replica_tgw
 
-* input halves, half of the integrator's
-* Each triode is two of the integrator's own w=6 devices in series. A single
-* w=3 device sits in another model bin, and its conductance ratio to w=6 moved
-* the replica's gm against the filter's by 6 % over the corners.
-xmia ia ina sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+* input halves, copies of the integrator's
+* Each triode is two chains of two of the integrator's w=6 devices in series, as in the
+* integrator. A single w=3 device sits in another model bin, and its conductance ratio to w=6
+* moved the replica's gm against the filter's by 6 % over the corners.
+xmia ia ina sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 xmta sa vtune ma vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xmta2 ma vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xmib ib inb sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmta3 sa vtune na vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmta4 na vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmib ib inb sb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 xmtb sb vtune mb vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xmtb2 mb vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtb3 sb vtune nb vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmtb4 nb vtune vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * cross-coupled caps cancel input cgd
-xka ia inb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
-xkb ib ina sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
+xka ia inb sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xkb ib ina sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 * nmos cascodes
 * The replica's outputs sit 200 mV either side of vref, and with the integrator's cascodes the
@@ -140,48 +175,46 @@ xkb ib ina sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
 * over the ramp was -9.4% there against -3.0% at tt (scratch drift decks), and the ramp ran 2.3%
 * fast against typical. These NMOS cascodes are twice as long at the integrator's W/L, and the
 * PMOS cascodes below twice as wide at the integrator's length, for a lower saturation voltage.
-* PMOS cascodes of 128/2 tracked better still, but their gates put a pole near 100 MHz in the
-* CMFB loop, which lost its margin (-12 degrees at ff_cold in the replica bench).
-xmca oa vcnr da vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
-xmcb ob vcnr db vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
+* PMOS cascodes of twice that length tracked better still, but their gates put a pole near
+* 100 MHz in the CMFB loop, which lost its margin (-12 degrees at ff_cold in the replica bench).
+xmca oa vcnr da vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.9 as=13.9 pd=103 ps=103
+xmcb ob vcnr db vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.9 as=13.9 pd=103 ps=103
 
 * pmos loads from node a, cascoded
-* Four times the integrator's half-scale area at the same W/L: a load's offset moves the
-* common mode through the window, and the replica's gm follows the common mode.
-xmla la nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
-xmlb lb nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
-xmka oa vcpr qa vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
-xmkb ob vcpr qb vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+* Twice the integrator's area at the same W/L: a load's offset moves the common mode through
+* the window, and the replica's gm follows the common mode.
+xmla la nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+xmlb lb nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+xmka oa vcpr qa vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=37.1 as=37.1 pd=274 ps=274
+xmkb ob vcpr qb vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=37.1 as=37.1 pd=274 ps=274
 
 * drain chopper
 * The chop swaps currents at the cascode sources, where both sides sit at
 * nearly the same voltage, so the swap moves no charge between the capacitors.
 * Swapping the ota outputs instead shared their 70 to 80 fF with the opposite
 * capacitor and briefly shorted the two, which moved the crossing with corner.
-xsia da chopb ia vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsib db chopb ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsiax db chopd ia vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsibx da chopd ib vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsla qa chopd la vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xslb qb chopd lb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xslax qb chopb la vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xslbx qa chopb lb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsia da chopb ia vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsib db chopb ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsiax db chopd ia vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsibx da chopd ib vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsla qa chopd la vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xslb qb chopd lb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xslax qb chopb la vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xslbx qa chopb lb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
 * cmff replica and node a diode
-* The triodes are pairs of the integrator's w=3 devices in series, as above.
+* A copy of the integrator's: each side's triode is its single w=3 device.
 * Always-on copies of the chopper switches carry the sum current, so node a
 * sees the same switch drops as the branches it mirrors into.
-xmra dr ina sra vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrta sra vtune mra vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrta2 mra vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrb dr inb srb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrtb srb vtune mrb vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrtb2 mrb vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsd dr vdd drs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrc nodea vcnr drs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
-xmd ld nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.6 ps=68.6
-xsl qd vss ld vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdk nodea vcpr qd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+xmra dr ina sra vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmrta sra vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrb dr inb srb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmrtb srb vtune vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsd dr vdd drs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrc nodea vcnr drs vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.9 as=13.9 pd=103 ps=103
+xmd ld nodea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+xsl qd vss ld vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+xmdk nodea vcpr qd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=37.1 as=37.1 pd=274 ps=274
 
 * common-mode feedback, sensing reset outside the ramp
 xcmfb vdd vss oa ob vref vbnr nodea rst rstb replica_cmfb
@@ -189,8 +222,8 @@ xcmfb vdd vss oa ob vref vbnr nodea rst rstb replica_cmfb
 * window switches
 * win rises as pre falls, half a period before the step, and falls half a period after it,
 * so the ramp holds both of the step's edges.
-xt_oa vdd vss oa outp win winb replica_tg
-xt_ob vdd vss ob outn win winb replica_tg
+xt_oa vdd vss oa outp win winb replica_tg2
+xt_ob vdd vss ob outn win winb replica_tg2
 
 * precharge to the threshold taps
 xt_prep vdd vss vpn outp pre preb replica_tgs
@@ -199,13 +232,13 @@ xt_pren vdd vss vpp outn pre preb replica_tgs
 * preset the ota outputs to the same taps
 * The window switches are open during pre, so without these the ota outputs would float and
 * share charge with the capacitors when the window opens.
-xt_preap vdd vss vpn oa pre preb replica_tg
-xt_prebn vdd vss vpp ob pre preb replica_tg
+xt_preap vdd vss vpn oa pre preb replica_tg2
+xt_prebn vdd vss vpp ob pre preb replica_tg2
 
 * replica capacitors
 * c_rep is built from the filter's 4.5 um unit plate, and its fixed share (the ota and switch
 * junctions and the MOS capacitor) is the same fraction as the filter's, so the MIM corner and
-* its edge term move the replica and the filter alike. The 3.55 um plates and the MOS capacitor's
+* its edge term move the replica and the filter alike. The trim plates and the MOS capacitor's
 * length set the centre at typical, on the whole circuit.
 xc_mimp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -216,6 +249,15 @@ xc_mimp6 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp7 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp8 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimp9 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp10 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp11 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp12 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp13 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp14 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp15 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp16 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp17 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimp18 outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -225,12 +267,21 @@ xc_mimn6 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc_mimn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-* trim plates, set on the whole circuit at typical
-xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
-xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xc_mimn10 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn11 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn12 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn13 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn14 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn15 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn16 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn17 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc_mimn18 outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* trim plates, set with the ramp bench at typical
+xc_trimp outp vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xc_trimn outn vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 * Low-Vt gates stay inverted down to the lower threshold tap at ss_cold.
-xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=7.16 ps=7.16
-xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xm_capp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.3 nf=2 ad=1.74 as=1.74 pd=14.3 ps=14.3
+xm_capn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.3 nf=2 ad=1.74 as=1.74 pd=14.3 ps=14.3
 
 * comparator sampling
 * The comparator's input gates would be a third of c_rep and follow no MIM corner, so the
@@ -245,11 +296,11 @@ xt_cmprp vdd vss vref cmpp pre preb replica_tg
 xt_cmprn vdd vss vref cmpn pre preb replica_tg
 
 * wire loads (estimated, remove when drawn)
-* Half the extracted integrator's, with the capacitor array's wiring on outp and outn.
-cw1 outp vss 20f
-cw2 outn vss 20f
-cw3 oa vss 10f
-cw4 ob vss 10f
-cw5 nodea vss 35f
+* The extracted integrator's, with the capacitor array's wiring on outp and outn.
+cw1 outp vss 40f
+cw2 outn vss 40f
+cw3 oa vss 20f
+cw4 ob vss 20f
+cw5 nodea vss 70f
 
 .ends replica
