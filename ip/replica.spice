@@ -4,13 +4,7 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends replica_inv
 
-* inverter for the precharge and window gates, twice the width
-.subckt replica_inv2 vdd vss a y
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends replica_inv2
-
-* inverter for the wide input gates, eight times the width
+* inverter for the wide gates, eight times the width
 .subckt replica_inv8 vdd vss a y
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=12.9 ps=12.9
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.74 ps=6.74
@@ -99,16 +93,20 @@ xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=
 .ends replica_tgw
 
 * precharge gate, sized so its turn-off charge cancels that of the window gate
+* The balance is steep: 2.4 and 4 um moved the precharged difference at ff_cold from -0.12% to 0.55%.
 .subckt replica_tgs vdd vss a b en enb
-xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.35 nf=2 ad=0.928 as=0.928 pd=7.02 ps=7.02
-xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=2 ad=1.86 as=1.86 pd=13.6 ps=13.6
+xmn a en b vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.35 nf=2 ad=0.899 as=0.899 pd=6.86 ps=6.86
+xmp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=6.2 l=0.35 nf=2 ad=1.80 as=1.80 pd=13.3 ps=13.3
 .ends replica_tgs
 
 .subckt replica vdd vss vtune vcn vbn vref vsp vsn vpp vpn pre step chop win cal_en outp outn cmpp cmpn
 
 * control decode
 xi_en vdd vss cal_en cal_enb replica_inv
-xi_pre vdd vss pre preb replica_inv2
+* The nmos halves of the precharge and window gates switch on pre and win directly and the pmos
+* halves on these inverters, so a slow inverter upsets the charge balance at the window's start.
+* With the unit inverter the precharged difference was 0.67% off at ff_hot_low (scratch precharge decks).
+xi_pre vdd vss pre preb replica_inv8
 * step and chop drive four wide gates each, so both phases come from local inverters. With
 * the top level's kit buffers driving the gates directly, their slow edges took 1.7% (step)
 * and 1.5% (chop) off the ramp at tt.
@@ -116,7 +114,7 @@ xi_step vdd vss step stepb replica_inv8
 xi_stepd vdd vss stepb stepd replica_inv8
 xi_chop vdd vss chop chopb replica_inv8
 xi_chopd vdd vss chopb chopd replica_inv8
-xi_win vdd vss win winb replica_inv2
+xi_win vdd vss win winb replica_inv8
 * The ramp runs while win is high and pre is low. The sense node is reset outside it.
 xi_rst vdd vss preb win rst replica_nand
 xi_rstb vdd vss rst rstb replica_inv
