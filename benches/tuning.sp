@@ -51,7 +51,7 @@ von outn 0 0.9
 xint vdd 0 inp inn outp outn vref vtune vcn vcp vbn integrator
 
 * the other three filter integrators and the replica as loads on the tuning line
-* One integrator stands for the replica, whose half-scale OTA loads vtune less.
+* One integrator stands for the replica, whose full-scale half loads vtune as an integrator does.
 vlo lo 0 0.9
 xload1 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator
 xload2 vdd 0 lo lo lo lo vref vtune vcn vcp vbn integrator

@@ -51,9 +51,9 @@ MULT = re.compile(r"\s+mult\s*=\s*\S+", re.I)
 # the replica's devices by instance name
 REPLICA_ROLES = {
     "input": {"xmia", "xmib"},
-    "triode": {"xmta", "xmta2", "xmtb", "xmtb2"},
+    "triode": {"xmta", "xmta2", "xmta3", "xmta4", "xmtb", "xmtb2", "xmtb3", "xmtb4"},
     "load": {"xmla", "xmlb", "xmka", "xmkb", "xmca", "xmcb"},
-    "cmff": {"xmra", "xmrb", "xmrta", "xmrta2", "xmrtb", "xmrtb2", "xmrc", "xmd", "xmdk"},
+    "cmff": {"xmra", "xmrb", "xmrta", "xmrtb", "xmrc", "xmd", "xmdk"},
     "vcp": {"xmcpn", "xmcpd"},
     "caps": {"xc_mimp", "xc_mimn", "xc_trimp", "xc_trimn", "xm_capp", "xm_capn"},
 }
