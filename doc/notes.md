@@ -131,3 +131,5 @@ The lower loop gain costs common-mode offset. At window opening the loop must ta
 **The comparator's offset grew at its floating inputs.** After the charge sharing the comparator's inputs float on the replica's capacitors, and its first stage's swing kicked back through the input devices' gate-drain capacitance. A bench that builds the replica's sampling network from kit devices with their mismatch silenced (`sampler`) and bisects the trip point at the capacitors over two trials, as the logic runs them, gave 5.0 mV sigma at the capacitors, 1.24% of the threshold, over ten samples at tt. The comparator is now auto-zeroed while `pre` holds its inputs at vref: a resistor-loaded preamp with a gain of about 4.3, whose drains swing little and return at the trip point to where they sat during the auto-zero, two unit plates a side that store the offset, and a gain stage whose inputs close onto their own drains during `pre`. The trip point's sigma is 0.19 mV (0.047%) over ten samples at tt, and 0.38 mV (0.096%) in a scratch run with the sampling gates' mismatch on too. A latch set by chop and cleared by pre keeps the comparator on the capacitors through the read. Three things went wrong on the way. A standard-Vt 2/1 mirror in the gain stage put its diode at 0.65 V, left the tail in triode and moved the trip point by 1.87 mV, so the mirror and the output device are low-Vt. The reset gates' turn-off charge arrived before the auto-zero ended, which gave 1.04 mV over ten samples with the sampling gates' mismatch on, so the reset gates now open two slow inverters after `pre` falls. Minimum standard-Vt reset gates were worse (0.81 mV), so they stay low-Vt.
 
 **A deeper triode costs phase.** A triode of three chains of three fingers a half would take the filter's triode term from 0.67% to about 0.45%, but the larger source node gave -1.04 degrees of excess phase at tt (`integrator` bench on the schematic), past the 0.5 degrees of row `ota_phase`, so the integrator keeps two chains of two.
+
+**A full-scale replica.** The replica runs only during calibration, so it is now sized for matching: every device of its signal path is a copy of the integrator's half (the input, the two chains of two triode fingers, the CMFF input and triode), the NMOS cascodes, PMOS loads and cascodes keep the old replica's W/L at twice the width for their headroom, and C_rep is eighteen unit plates a side with 7.5 um trim plates and a MOS capacitor of twice the old one. Its capacitive CMFB is doubled too, so its loop keeps its crossover. The replica's term fell from 1.90% to 0.83% and its zero-step drift from 0.77% to 0.30% (`budget_replica` and `drift`, ten samples at tt each, different draws before and after). A first cut doubled the plates twice and ramped 40% short, and a plain doubling of the switches left the precharged difference at 0.44% at ff_hot_low, because the window's opening kicks twice the capacitance. Local inverters on `pre` and `win` and a 3.1 um precharge gate balance that charge again (0.038 to 0.173% in magnitude over the six corners, `precharge` bench). The balance is steep: a 2.4 um gate gave -0.12% and a 4 um gate 0.55% at ff_cold.
