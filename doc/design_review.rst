@@ -163,3 +163,58 @@ These findings came from mismatch draws of the calibrated circuit, after the fir
      - Every bench returns it to vdd.
      - Row ``tuning_low``: 0.661 at tt against at most 0.65, open and listed. Row ``model_agreement``: 0.11 to 2.40% over the six corners, met.
 
+
+Review of the second landing
+----------------------------
+
+The circuit of commit 643212c met every row of the specification at six corners on the extracted integrators, but its calibrated cutoff spread with a sigma of 0.73 MHz over thirty samples and 1.05 MHz over CI's ten, and mean less three sigma of CI's ten was 36.65 MHz. The review ran the ``ramp`` and ``comparator`` benches over ten samples at tt and read the netlists with scratch decks at tt (D1 to D5 are the reviewer's findings). The fixes below were measured with the mismatch budget (``make budget``), which gives each term its own bench over ten fixed-seed samples at tt. Figures come from the runs that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 25 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - D1
+     - After the charge sharing the comparator's inputs float on the replica's capacitors, and its first stage's swing kicks back through the input devices' gate-drain capacitance, so each mV of offset cost about 3 mV at the capacitors. The ``comparator`` bench drove the inputs from a stiff source and could not show it. The ``sampler`` bench, which bisects the trip point at the capacitors as the logic uses it, measured 5.0 mV sigma (1.24% of the threshold) on the old comparator over ten samples at tt.
+     - blocks ``cutoff_3sigma``, ``cutoff_spread``
+     - The comparator is auto-zeroed while ``pre`` holds its inputs at vref: a resistor-loaded preamp of gain about 4.3, whose drains swing little and return at the trip point to where they sat during the auto-zero, offset storage on two unit plates a side, and a gain stage whose inputs close onto their own drains. A latch keeps it on the capacitors through the read.
+     - Row ``comparator_trip`` (sampler bench, ten samples at tt, at most 0.15%): 0.047% over the ten samples of the CI run, met.
+   * - D2
+     - OTA3 takes its input from the output node, whose common mode was OTA4's own CMFB offset less the mean of the servo's three sensing integrators: 8.45 mV sigma, 1.18% of the cutoff over ten samples at tt (``cmoffset`` bench).
+     - blocks ``cutoff_spread``
+     - The servo senses the output node with a differential-difference pair of standard-Vt 8/2 devices and an lvt 8/8 mirror, and moves OTA4's CMFB reference only (a servo on all four references stuck after power-down). The three sensing integrators and their power are gone. The sensing adds 53 fF to each side of C2.
+     - Row ``cm_offset`` (``cmoffset``, ten samples at tt, at most 0.2%): 0.219% over the ten samples of the CI run, open and listed (0.169% over the bench's own draws before the replica and comparator changed the device list). Row ``cm_start`` holds the start-up from power-down: 286 to 497 ns at the six corners, met.
+   * - D3
+     - The ladder's ratio rested on ten small res_high_po units with the step across two, 0.415% sigma of the ratio on the ``ladder`` bench and 0.95% of the calibrated cutoff on the tracking bench, over ten samples at tt.
+     - costs margin on ``cutoff_spread``
+     - Pieces of 5.73 by 5.81 um, the widest drawn width, since the kit's head term shrinks only with width; the threshold spans twenty units of two pieces and the step four, with end dummies. The ratio stays 5.0 and the taps keep 2 kohm and 400 ohm.
+     - ``ladder`` bench, ten samples at tt: 0.145% (different draws). Tracking bench with the ladder's mismatch alone: 0.15%. Row ``ladder_pm``: 51.5 to 62.7 degrees at the six corners, met.
+   * - D4
+     - The old comparator's offset was mostly its PMOS mirror, and one falling decision after 6 mV took 29.75 ns against the 30 ns read.
+     - costs margin
+     - The auto-zero stores the mirror's offset with the preamp's, so the gain stage is sized for speed (low-Vt 8/1 mirror). The ``sampler`` bench times the decision at a quarter code step past the trip point.
+     - Rows ``comparator_least_rise`` and ``comparator_least_fall`` at every corner: at most 3.4 ns rising and 4.5 ns falling at the six corners, against 30 ns, met. The old rows ``comparator_rise`` and ``comparator_fall`` give at most 2.6 and 3.1 ns.
+   * - D5
+     - The ``tuning`` bench took its capacitor-corner target from plates that the filter no longer has and left out its fixed share, about a code at the high capacitor corner.
+     - bench aims at the wrong code
+     - The target follows the filter's own 4.5 um plates and the model's fixed share at tt (13 plates and 477 fF on C1, 35 plates and 487 fF on C2). The high corner's factor is 1.104, not 1.131.
+     - Rows ``tuning_target`` and ``tuning_step`` at every corner: the target lies between codes 13.6 and 23.2, and the largest step near it is 2.82% (ff_cold), met.
+   * - D6
+     - The ``ramp`` bench put the replica's tracking sigma at 3.47% over ten samples, above the calibrated cutoff's own 1.8 to 2.6%, so one of the two benches seemed to misstate the tracking.
+     - blocks ``cutoff_3sigma``
+     - The tracking bench of ``make budget`` measured the terms group by group on the ``ramp`` bench's circuit. On commit 643212c every group together gave 3.13%, and the filter's integrators 1.83% (1.51% from their one-finger triodes), the replica 1.47%, the ladder 0.95% and the sensing integrators and servo 0.65%. Fixes: triodes of two chains of two fingers (filter 0.78%), a full-scale replica (0.83%), the ladder (0.15%) and the servo on the output node (0.13%).
+     - ``make budget`` against ``make mismatch``: the root-sum-square of the terms is 1.16% against the thirty samples' 1.05% (rough 90% bounds 0.82 to 1.28%), within them, and every group's mismatch at once gives 0.98% on the tracking bench, on the circuits of commit 6ab684a. The replica's term (0.72%) misses the plan's aim of 0.3%, and the thirty samples' sigma (0.42 MHz) misses ``cutoff_spread``; both are listed.
+   * - D7
+     - ``cutoff_mismatch`` passed on a sample 0.08 MHz inside 38 MHz, and mean less three sigma of CI's ten samples was 36.65 MHz.
+     - blocks a release
+     - Locked row ``cutoff_3sigma`` over the same ten samples. The terms above were fixed largest first.
+     - Row ``cutoff_3sigma``: mean less and plus three sigma 39.04 to 41.32 MHz over the ten samples of the CI run (39.39 to 40.72 MHz, sigma 0.38 MHz), met. Row ``cutoff_spread``: 0.38 MHz, met. Over ``make mismatch``'s thirty samples at tt mean less and plus three sigma spans 39.04 to 41.56 MHz (sigma 0.42 MHz, which misses ``cutoff_spread``), and over its ten at ff_hot_low 37.55 to 39.99 MHz, below 38 MHz, because the replica's tracking (-2.83% there) pulls the mean to 38.77 MHz; both are listed.
+   * - D8
+     - ``make yield`` took the transistors' own calibrated sigma as an input, so it restated the thirty samples rather than predicting them.
+     - model does not predict
+     - ``make yield`` takes every term's sigma from ``make budget``'s values and the filter's spread at a fixed code from the tracking bench, and prints its sigma and yields beside the thirty samples of ``make mismatch``, with rough 90% bounds. A disagreement fails the target.
+     - ``make yield``: predicted sigma 0.453 MHz against the thirty samples' 0.420 MHz (rough 90% bounds 0.329 to 0.511 MHz), and yields of 100% and 97.5% within 5% and 2.5% against 100% and 96.7%, all within the samples' bounds, on the circuits of commit 6ab684a. The means disagree (39.99 against 40.30 MHz, about four standard errors of the samples' mean), listed and not refitted.

@@ -1,6 +1,6 @@
 # Soutra
 
-Soutra is a fully balanced gm-C second-order Butterworth lowpass with a 40 MHz cutoff, for SKY130 at 1.7 to 1.9 V and -40 to 85 C. It is the anti-alias filter ahead of the ADC in the receive path of a short-reach optical link. At start-up it calibrates its own cutoff against the 50 MHz reference clock: a half-scale replica integrator ramps from a one-period step, a comparator checks the ramp against a ladder threshold, and a successive-approximation search sets a 5-bit current DAC that tunes every transconductor.
+Soutra is a fully balanced gm-C second-order Butterworth lowpass with a 40 MHz cutoff, for SKY130 at 1.7 to 1.9 V and -40 to 85 C. It is the anti-alias filter ahead of the ADC in the receive path of a short-reach optical link. At start-up it calibrates its own cutoff against the 50 MHz reference clock: a full-scale replica integrator ramps from a one-period step, a comparator checks the ramp against a ladder threshold, and a successive-approximation search sets a 5-bit current DAC that tunes every transconductor.
 
 ```
  inp,inn ──► OTA1 ──►(v1, C1)──► OTA4 ──►(v2, C2 + 0.3 pF)──► outp,outn
@@ -18,26 +18,26 @@ Every capacitor that sets a time constant, in the filter and in the replica, is 
 
 ## Results
 
-Figures from the `.ci/run` of commit b3e2a15 on a clean clone, on eight cores: the drawn integrator's sign-off ended `SIGNOFF PASS`, and the whole circuit's `SIGNOFF OPEN` (34 of 40 spec items met, every miss in `signoff/pending`, its four planted faults caught, as is the layout fault of the integrator's configuration). The four integrators are the drawn cell, extracted with capacitance only, and so are the common-mode servo's three sensing integrators; every other block is a schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
+Figures from the `.ci/run` of commit 6ab684a on a clean clone, on eight cores: the drawn integrator's sign-off ended `SIGNOFF PASS`, and the whole circuit's `SIGNOFF OPEN` (41 of 46 spec items met, every miss in `signoff/pending`, its four planted faults caught, as is the layout fault of the integrator's configuration). The four integrators are the drawn cell, extracted with capacitance only; every other block is a schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
 
 | Parameter | Condition | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low | Limit |
 |---|---|---|---|---|---|---|---|---|
-| Held code |  | 16 | 22 | 21 | 11 | 21 | 12 |  |
-| Cutoff after calibration (MHz) | held code | 40.17 | 40.38 | 40.43 | 40.46 | 39.21 | 39.99 | 38 to 42 |
-| Cutoff at code 16 (MHz) | uncalibrated | 40.17 | 34.93 | 35.66 | 46.04 | 34.62 | 43.88 | reported |
-| 40 MHz tone against 5 MHz tone (dB) | two tones of 100 mVppd | -2.99 | -2.95 | -2.95 | -2.92 | -3.21 | -3.05 | -3.478 to -2.606 |
-| Magnitude error from Butterworth (dB) | up to the cutoff | 0.050 | 0.023 | 0.017 | 0.082 | 0.029 | 0.085 | at most 0.5 |
-| HD3 (dBc) | 5 MHz, 200 mVppd output | -60.6 | -61.1 | -56.6 | -53.0 | -57.9 | -57.0 | at most -40 |
-| Common-mode gain (dB) | DC to 100 MHz | -36.2 | -32.4 | -42.8 | -43.3 | -24.8 | -22.3 | at most -20 |
-| Output noise (uVrms, .noise estimate) | 100 kHz to 100 MHz | 296 | 276 | 247 | 332 | 284 | 340 | at most 400 (tt, ss_hot) |
-| Supply power (mW) | after calibration | 4.23 | 4.33 | 3.38 | 4.10 | 4.91 | 4.38 | at most 5.5 (tt) |
+| Held code |  | 20 | 27 | 25 | 14 | 25 | 16 |  |
+| Cutoff after calibration (MHz) | held code | 40.08 | 41.04 | 40.38 | 39.35 | 38.75 | 39.30 | 38 to 42 |
+| Cutoff at code 16 (MHz) | uncalibrated | 36.41 | 32.02 | 32.46 | 41.25 | 31.26 | 39.30 | reported |
+| 40 MHz tone against 5 MHz tone (dB) | two tones of 100 mVppd | -3.01 | -2.81 | -2.96 | -3.16 | -3.30 | -3.20 | -3.478 to -2.606 |
+| Magnitude error from Butterworth (dB) | up to the cutoff | 0.029 | 0.030 | 0.052 | 0.057 | 0.073 | 0.036 | at most 0.5 |
+| HD3 (dBc) | 5 MHz, 200 mVppd output | -60.2 | -61.2 | -56.4 | -50.8 | -58.3 | -57.4 | at most -40 |
+| Common-mode gain (dB) | DC to 100 MHz | -35.0 | -31.5 | -42.5 | -41.6 | -24.7 | -22.2 | at most -20 |
+| Output noise (uVrms, .noise estimate) | 100 kHz to 100 MHz | 269 | 262 | 226 | 278 | 264 | 307 | at most 400 (tt, ss_hot) |
+| Supply power (mW) | after calibration | 2.61 | 2.68 | 2.08 | 2.52 | 3.07 | 2.78 | at most 5.5 (tt) |
 | Calibration time (clock cycles) | reset release to done | 59 | 59 | 59 | 59 | 59 | 59 | at most 64 |
-| Replica tracking (%) | `ramp` bench, crossing less half a code against the filter's 40 MHz code | -0.01 | 0.28 | 0.76 | 0.08 | -2.43 | -0.30 | -1 to 1 (own row) |
-| Model against transistors (%) | `model` bench, calibrated cutoff | 0.28 | 0.11 | 0.45 | 0.87 | 2.40 | 0.53 | at most 3 |
+| Replica tracking (%) | `ramp` bench, crossing less half a code against the filter's 40 MHz code | 0.32 | 1.74 | 1.27 | -1.94 | -1.95 | -2.83 | -1 to 1 (own row) |
+| Model against transistors (%) | `model` bench, calibrated cutoff | 0.00 | 2.09 | 0.06 | 3.04 | 2.75 | 2.88 | at most 3 |
 
-The calibration is centred at tt (40.17 MHz), and the calibrated cutoff lies within 39.21 to 40.46 MHz at the six corners and within 39.57 to 41.16 MHz at the four crossings of `make crossings`. The replica tracks the filter within 1% at five corners and runs 2.4% fast at ff_hot. CI's ten mismatch samples at tt land between 38.08 and 41.46 MHz (sigma 1.05 MHz), and `make mismatch` puts all thirty samples at tt (38.08 to 41.46 MHz, sigma 0.73 MHz) and all ten at ff_hot_low within 38 to 42 MHz (both on the circuits of commit 5aba5ba). The model agrees with the transistors' own calibrated cutoff within 3% at every corner, and the calibration logic passes its self-checking bench and its reset test and routes with positive slack at the slow and fast corners. `doc/datasheet.md` has the block figures, the model, the crossings and mismatch runs, the loops and the logic.
+The calibration is centred at tt (40.08 MHz), and the calibrated cutoff lies within 38.75 to 41.04 MHz at the six corners. CI's ten mismatch samples at tt calibrate to 39.39 to 40.72 MHz, with a sigma of 0.38 MHz, so mean less and plus three sigma spans 39.04 to 41.32 MHz. Outside CI, on the same circuits: `make crossings` calibrates to 39.30 to 40.91 MHz at the four crossings; `make mismatch` puts all thirty samples at tt within 39.39 to 41.53 MHz (sigma 0.42 MHz) and all ten at ff_hot_low within 38.26 to 39.49 MHz (sigma 0.41 MHz, mean less three sigma 37.55 MHz); `make budget` measures each term of the sigma on its own bench, and their root-sum-square (1.16%) agrees with the thirty samples (1.05%); `make yield` predicts the samples' sigma and yields from those terms. `doc/datasheet.md` has the budget, the crossings and mismatch runs, the model, the loops and the logic.
 
-`signoff/pending` lists every open item with its reason: the DAC's span at code 0, the replica's tracking at ff_hot, the mismatch spread, the replica's zero-step drift and precharge, the OTA's gain, and the integrator's single-finger triode pairs. The drawn integrator passes its own configuration (`signoff/integrator.toml`: DRC in KLayout and Magic, LVS, and its CMFB margin on the extracted cell at every corner).
+`signoff/pending` lists every open item with its reason: the replica's tracking over the corners (-2.83 to +1.74%), from the replica's own leak over its window and a second term not yet explained, with the model's agreement at ff_cold that follows from it (3.04% against 3%) and the low mean at ff_hot_low over mismatch, the thirty samples' sigma (0.42 MHz against 0.4 MHz), the budget's terms above their aims, the model's mean over mismatch, the replica's zero-step drift (0.27% sigma against 0.25%), the output node's common-mode term (0.22% sigma against 0.2%), the OTA's gain (out of reach, with three recorded attempts), the common-mode gain's margin at ff_hot_low (-22.18 dB, 0.12 dB less than before the CMFB and servo changes), and the integrator's single-finger CMFB tails and mirror. The drawn integrator passes its own configuration (`signoff/integrator.toml`: DRC in KLayout and Magic, LVS, and its CMFB margin on the extracted cell at every corner).
 
 ## Quick start
 
@@ -60,8 +60,9 @@ make test
 ```
 make crossings    # calibrate at the four crossings of the supply, temperature and passive ranges
 make mismatch     # thirty mismatch samples at tt and ten at the worst crossing
+make budget       # the calibrated cutoff's mismatch budget, term by term, beside make mismatch's sigma
 make codes        # the model's search against every code and the targets between, at every corner
-make yield        # calibration yield over 2000 mismatch draws on the model, and doc/yield.png
+make yield        # calibration yield over 2000 draws on the model from make budget's terms, and doc/yield.png
 ```
 
 The calibration logic has its own targets: `make logic-bench` runs its self-checking bench and its reset test in Icarus, and `make flow` routes it through the kit's OpenROAD flow into `build/flow/`.
@@ -89,16 +90,16 @@ After reset the code is 10000. The logic leaves reset through a two-flop synchro
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE file a block: `integrator` (with `cmfb`), `replica`, `comparator`, `dac`, `bias`, `ladder`, `cmsense` and `cmservo` (the common-mode servo), and the levels above, `filter` and `soutra`; all are hand-written except `dac.spice`, which `ip/dac.py` types out |
+| `ip/` | one SPICE file a block: `integrator` (with `cmfb`), `replica`, `comparator`, `dac`, `bias`, `ladder` and `cmservo` (the common-mode servo), and the levels above, `filter` and `soutra`; all are hand-written except `dac.spice`, which `ip/dac.py` types out |
 | `layout/` | `integrator.py`, the klayout.db script that draws the integrator, `picture.py`, which draws `doc/integrator.png`, and `reduce.py`, which merges the extracted netlist's parallel fingers |
 | `rtl/` | `soutra_cal.sv`, the calibration logic, and `soutra_cal_cosim.sv`, its wrapper for d_cosim |
 | `flow/` | the logic's OpenROAD flow: its configuration, its constraints and `run.py`, which runs it and reads its slack |
-| `benches/` | ngspice decks of the block benches; `calibrate/` and `model/` hold the deck templates of the whole-circuit and model benches, `logic/` the logic's SystemVerilog benches and their runner, and `crossings.toml` the configuration of `make crossings` |
-| `soutra/` | the calibrate bench's driver, the model and its bench, the measurement library and the plots |
+| `benches/` | ngspice decks of the block benches; `calibrate/` and `model/` hold the deck templates of the whole-circuit and model benches, `budget/` the tracking deck of the mismatch budget, `logic/` the logic's SystemVerilog benches and their runner, and `crossings.toml` and `budget.toml` the configurations of `make crossings` and `make budget` |
+| `soutra/` | the calibrate bench's driver, the model and its bench, the mismatch budget, the measurement library and the plots |
 | `signoff/` | the configurations of the whole circuit and of the drawn integrator, their locked limits and the list of open items |
 | `doc/` | datasheet, design review, design notes |
-| `tests/` | pytest tests of the measurement code, the finger merge, the model and the logic and flow runners; `cases/` holds their inputs and `faults/` the planted faults |
+| `tests/` | pytest tests of the measurement code, the finger merge, the model, the budget and the logic and flow runners; `cases/` holds their inputs and `faults/` the planted faults |
 
 ## Run time
 
-The `.ci/run` of b3e2a15 named above, on a clean clone on eight cores, took 1019 s of wall time, of which `signoff run signoff/integrator.toml` took 22 s and `signoff run signoff/soutra.toml` 982 s. The `.ci/run` of 30e67af, two commits later, on a clean clone on eight cores took 1043 s (integrator 18 s, whole circuit 1011 s) and gave the same verdicts and the same figures; one of those commits moves the calibrate and model benches' deck filling into `soutra/decks.py`, and the other changes only documents. One calibrate bench takes about 150 to 250 s of ngspice CPU per corner with the merged extraction, the model bench about 160 to 200 s, and the logic's flow about 70 s on two cores. The two-core run of commit cdec7f1, before the model and the flow were added, took 3643 s; this commit was not run on two cores.
+The `.ci/run` of 6ab684a named above, on a clean clone on eight cores took 1440 s of wall time, of which `signoff run signoff/integrator.toml` took 29 s and `signoff run signoff/soutra.toml` 1400 s. One calibrate bench takes about 300 to 330 s of ngspice CPU per corner with the merged extraction, the model bench about 140 to 200 s, and the logic's flow about 70 s on two cores. This commit was not run on two cores; the two-core run of commit cdec7f1 took 3643 s.
