@@ -18,7 +18,7 @@ Every capacitor that sets a time constant, in the filter and in the replica, is 
 
 ## Results
 
-Figures from the `.ci/run` of commit 6ab684a on a clean clone, on eight cores: the drawn integrator's sign-off ended `SIGNOFF PASS`, and the whole circuit's `SIGNOFF OPEN` (41 of 46 spec items met, every miss in `signoff/pending`, its four planted faults caught, as is the layout fault of the integrator's configuration). The four integrators are the drawn cell, extracted with capacitance only; every other block is a schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
+Figures from the `.ci/run` of commit 063bae6 on a clean clone, on eight cores: the drawn integrator's sign-off ended `SIGNOFF PASS`, and the whole circuit's `SIGNOFF OPEN` (41 of 46 spec items met, every miss in `signoff/pending`, its four planted faults caught, as is the layout fault of the integrator's configuration). The four integrators are the drawn cell, extracted with capacitance only; every other block is a schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
 
 | Parameter | Condition | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -102,4 +102,4 @@ After reset the code is 10000. The logic leaves reset through a two-flop synchro
 
 ## Run time
 
-The `.ci/run` of 6ab684a named above, on a clean clone on eight cores took 1440 s of wall time, of which `signoff run signoff/integrator.toml` took 29 s and `signoff run signoff/soutra.toml` 1400 s. One calibrate bench takes about 300 to 330 s of ngspice CPU per corner with the merged extraction, the model bench about 140 to 200 s, and the logic's flow about 70 s on two cores. This commit was not run on two cores; the two-core run of commit cdec7f1 took 3643 s.
+The `.ci/run` of 063bae6 named above, on a clean clone on eight cores with an empty HOME, took 1553 s of wall time, of which `signoff run signoff/integrator.toml` took 27 s and `signoff run signoff/soutra.toml` 1513 s (its planted faults 140 s of that). The `.ci/run` of 6ab684a, whose circuits 063bae6 leaves unchanged, took 1440 s and gave the same figures. One calibrate bench takes about 300 to 330 s of ngspice CPU per corner with the merged extraction, the model bench about 140 to 230 s, and the logic's flow about 70 s on two cores. Neither commit was run on two cores; the two-core run of commit cdec7f1 took 3643 s.

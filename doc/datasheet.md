@@ -57,7 +57,7 @@ In each trial the replica's capacitors precharge to vref ∓ 201 mV. On the fall
 
 ## Performance
 
-Figures from the `.ci/run` of commit 6ab684a on a clean clone (the whole circuit's sign-off ended `SIGNOFF OPEN`, every miss listed in `signoff/pending`). The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
+Figures from the `.ci/run` of commit 063bae6 on a clean clone (the whole circuit's sign-off ended `SIGNOFF OPEN`, every miss listed in `signoff/pending`). The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
 
 | Parameter | Condition | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Figures from the `.ci/run` of commit 6ab684a on a clean clone (the whole circuit
 
 Over the ten fixed-seed mismatch samples of that run at tt the calibrated cutoff lies between 39.39 and 40.72 MHz (mean 40.18 MHz, sigma 0.38 MHz), so mean less and plus three sigma spans 39.04 to 41.32 MHz, inside 38 to 42 MHz.
 
-The replica now misstates the filter by up to 2.8% at the corners (row "Replica tracking"). Scratch copies of the `ramp` bench at the nominal devices found two terms. The replica leaks over its window, most at ff_hot and ff_hot_low, where the PMOS cascode of the output that starts 200 mV above vref leaves saturation (a zero-step decay of 4.97 and 6.31% of the threshold there, against 1.10 to 2.78% at the other corners), and the leak makes the replica fast. A second term of about -1.4% at ff_cold to +3.1% at ss_hot, growing from fast and cold to slow and hot, is not explained yet. Every calibrated cutoff still lies within 38.75 to 41.04 MHz, but at ff_cold the model, which assumes a replica that tracks, holds one code above the transistors and misses its 3% by 0.04%. Both rows are listed in `signoff/pending`, and `doc/notes.md` has the scratch runs and the five changes tried.
+The replica now misstates the filter by up to 2.8% at the corners (row "Replica tracking"). Scratch copies of the `ramp` bench at the nominal devices found two terms. The replica leaks over its window, most at ff_hot and ff_hot_low, where the PMOS cascode of the output that starts 200 mV above vref leaves saturation (a zero-step decay of 4.97 and 6.31% of the threshold there, against 1.10 to 2.78% at the other corners), and the leak makes the replica fast. The filter's own cutoff shift from the OTA's finite gain and excess phase (-0.66 to -2.66% by the model bench, -1.08% at tt) is not followed by the replica, whose leak moves the cutoff the same way, and the replica's error less the filter's falls by about 0.1% a code; about +1.3% at ss_hot and -1.4% at ff_cold is not explained yet. Every calibrated cutoff still lies within 38.75 to 41.04 MHz, but at ff_cold the model, which assumes a replica that tracks, holds one code above the transistors and misses its 3% by 0.04%. Both rows are listed in `signoff/pending`, and `doc/notes.md` has the scratch runs and the five changes tried.
 
 The OTA's figures on the extracted cell, from the `integrator` bench of the same run:
 
@@ -118,7 +118,7 @@ The drawn integrator's own configuration (`signoff/integrator.toml`) passed whol
 
 ## Crossings and mismatch
 
-`make crossings`, `make mismatch`, `make budget` and `make yield` were run in that order on the circuits of commit 6ab684a, the circuits of the CI run above. Each target exits with an error; the misses are listed below and in `signoff/pending`.
+`make crossings`, `make mismatch`, `make budget` and `make yield` were run in that order on the circuits of commit 6ab684a, which the CI run's commit 063bae6 leaves unchanged (it changes only documents and `signoff/pending`). Each target exits with an error; the misses are listed below and in `signoff/pending`.
 
 The calibrate bench at the four crossings of the supply, temperature and passive ranges that the locked corners leave out (`make crossings`):
 
@@ -175,7 +175,7 @@ Parts of those terms, from their own benches: the replica's zero-step drift 0.27
 | output noise, model (uVrms) | 269 | 264 | 227 | 276 | 263 | 304 |
 | smallest code-to-gm step (%) | 2.38 | 2.09 | 1.85 | 1.89 | 2.33 | 2.33 |
 
-Where the model and the transistors hold different codes, the model's own cutoff at the transistors' code agrees within 0.42%, so the difference is the replica's tracking, which the model's search does not include. `make codes` was not rerun on this change. Its last run (commit b3e2a15) landed every one of 313 targets on the nearest code below at all six corners.
+Where the model and the transistors hold different codes, the model's own cutoff at the transistors' code agrees within 0.42%, so the difference is the replica's tracking, which the model's search does not include. `make codes`, rerun on the circuits of commit 6ab684a, landed every one of 313 targets on the nearest code below at all six corners, with a monotonic curve at each; the target exits with an error because its model bench judges row `model_agreement`, which misses at ff_cold as in CI. The same runs give the model's cutoff shift from the OTA's finite gain and excess phase at the held code: -1.08% at tt, -1.20% at ss_hot, -0.66% at ss_cold, -1.47% at ff_cold, -2.63% at ff_hot and -2.66% at ff_hot_low.
 
 ## Yield
 
@@ -226,7 +226,7 @@ Every feedback loop is broken in its bench and its phase margin read at the unit
 
 The logic's self-checking bench runs in Icarus against a behavioural replica and comparator. It checks every target code and the half-codes between them, reset and power-down asserted in the middle of a search, the clock held high or low, `cmp` moving within 0.3 ns of its sampling edge, and the order of the replica's timing signals, and it reported 0 failures. The Icarus reset test found 0 unknown outputs after reset.
 
-The logic is unchanged since commit b3e2a15, and the CI run of commit 6ab684a gave the same figures. `flow/` routes the logic on sky130hd at 50 MHz through the kit's OpenROAD flow and times it at the slow (1.6 V, 100 C) and fast (1.95 V, -40 C) corners with a 5% derate. The kit gives no Liberty file at 1.7 V, so both corners are pessimistic against the supply range.
+The logic is unchanged since commit b3e2a15, and the CI run of commit 063bae6 gave the same figures. `flow/` routes the logic on sky130hd at 50 MHz through the kit's OpenROAD flow and times it at the slow (1.6 V, 100 C) and fast (1.95 V, -40 C) corners with a 5% derate. The kit gives no Liberty file at 1.7 V, so both corners are pessimistic against the supply range.
 
 | Figure | Slow | Fast |
 |---|---|---|

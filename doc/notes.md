@@ -134,8 +134,8 @@ The lower loop gain costs common-mode offset. At window opening the loop must ta
 
 **A full-scale replica.** The replica runs only during calibration, so it is now sized for matching: every device of its signal path is a copy of the integrator's half (the input, the two chains of two triode fingers, the CMFF input and triode), the NMOS cascodes, PMOS loads and cascodes keep the old replica's W/L at twice the width for their headroom, and C_rep is eighteen unit plates a side with 7.5 um trim plates and a MOS capacitor of twice the old one. Its capacitive CMFB is doubled too, so its loop keeps its crossover. The replica's term fell from 1.90% to 0.83% and its zero-step drift from 0.77% to 0.30% (`budget_replica` and `drift`, ten samples at tt each, different draws before and after). A first cut doubled the plates twice and ramped 40% short, and a plain doubling of the switches left the precharged difference at 0.44% at ff_hot_low, because the window's opening kicks twice the capacitance. Local inverters on `pre` and `win` and a 3.1 um precharge gate balance that charge again (0.038 to 0.173% in magnitude over the six corners, `precharge` bench). The balance is steep: a 2.4 um gate gave -0.12% and a 4 um gate 0.55% at ff_cold.
 
-**The replica's tracking over the corners got worse.** After the series triodes, the servo on the output node and the full-scale replica, the `ramp` bench's tracking error runs from -2.83% at ff_hot_low to +1.74% over the six corners, where commit 643212c had -0.30 to 0.76% at five corners and -2.43% at ff_hot. The calibrated cutoff stays within 38.75 to 41.04 MHz, but the model, whose search assumes a replica that tracks, holds one code above the transistors at ff_cold and misses row `model_agreement` by 0.04% there. The first guess, the filter's own finite gain, does not fit: ff_cold has 50.1 dB of OTA gain and still tracks at -1.94%, and ss_hot has 44.5 dB and tracks at +1.74%.
+**The replica's tracking over the corners got worse.** After the series triodes, the servo on the output node and the full-scale replica, the `ramp` bench's tracking error runs from -2.83% at ff_hot_low to +1.74% over the six corners, where commit 643212c had -0.30 to 0.76% at five corners and -2.43% at ff_hot. The calibrated cutoff stays within 38.75 to 41.04 MHz, but the model, whose search assumes a replica that tracks, holds one code above the transistors at ff_cold and misses row `model_agreement` by 0.04% there. The filter's own finite gain does not explain it alone: ff_cold has 50.1 dB of OTA gain and still tracks at -1.94%, and ss_hot has 44.5 dB and tracks at +1.74%.
 
-Scratch copies of the `ramp` bench at the nominal devices found two terms. The first is the replica's own leak. With both step taps tied to vref, the precharged difference decays over the window by 1.42% of the threshold at tt, 2.78% at ss_hot, 1.22% at ss_cold, 1.10% at ff_cold, 4.97% at ff_hot and 6.31% at ff_hot_low, and the leak moves the ramp the way the step does, so it makes the replica fast where it is large. Its source is the upper output, which starts 200 mV above vref: at ff_hot_low its PMOS cascode has 0.17 V across it against a vdsat of 0.19 V and a gds of 280 uS, against 0.29 V and 49 uS at tt. With the step, the leak works over about half the window, which accounts for the fast, hot corners' excess. Taking half of each corner's leak out of its tracking error leaves a second term of about -1.4% at ff_cold, +1.0% at tt and +3.1% at ss_hot, growing from fast and cold to slow and hot. Its cause is not found. The chopper's transition costs 2.1 to 2.4% of the ramp at tt, ss_hot and ff_hot_low alike (chop held low), so it is not the chopper, and the replica's junctions are not it either: without them the ramp runs 3.7 to 4.7% faster at those corners, which widens the spread.
+Scratch copies of the `ramp` bench at the nominal devices, with the model bench, split it into parts. The first is the replica's own leak. With both step taps tied to vref, the precharged difference decays over the window by 1.42% of the threshold at tt, 2.78% at ss_hot, 1.22% at ss_cold, 1.10% at ff_cold, 4.97% at ff_hot and 6.31% at ff_hot_low, and the leak moves the ramp the way the step does, so it makes the replica fast where it is large. Its source is the upper output, which starts 200 mV above vref: at ff_hot_low its PMOS cascode has 0.17 V across it against a vdsat of 0.19 V and a gds of 280 uS, against 0.29 V and 49 uS at tt. With the step, the leak works over part of the window. The model bench gives the filter's own cutoff shift from the OTA's finite gain and excess phase (`make codes` on the circuits of commit 6ab684a): -1.08% at tt, -1.20% at ss_hot, -0.66% at ss_cold, -1.47% at ff_cold, -2.63% at ff_hot and -2.66% at ff_hot_low. The replica does not follow that shift, and its leak moves the calibrated cutoff the same way, so the two add: the shift's 1.6% against tt and about a third of the leak's excess account for ff_hot's -2.3% and ff_hot_low's -3.2% against tt. Within a corner, the replica's ramp error less the filter's cutoff error falls by about 0.1% a code (`ramp` bench, tt from code 16 to 20 and ss_hot from 16 to 26), which the spread of held codes (14 at ff_cold to 27 at ss_hot) turns into about 0.7% either way. About +1.3% at ss_hot and -1.4% at ff_cold against tt remain that none of these three explains. The chopper's transition costs 2.1 to 2.4% of the ramp at tt, ss_hot and ff_hot_low alike (chop held low), so it is not the chopper, and the replica's junctions are not it either: without them the ramp runs 3.7 to 4.7% faster at those corners, which widens the spread.
 
 Five changes to the replica's upper stack were tried on the zero-step leak (tt and ff_hot_low): a wider cascode-bias diode, 4.05 um in place of 2.7 um (2.21% and 5.97%), loads of 96/0.75 for a lower vdsat (1.83% and 9.60%), both (2.17% and 6.59%), chopper switches of twice the width in the load branch (1.37% and 5.84%), and those with the wider diode (1.97% and 5.21%). The load and the cascode share 0.64 V at 1.7 V with the output at 1.1 V, and what one gains the other loses, so none was kept. A ramp that starts at half the threshold and ends at minus half, with the comparator auto-zeroed on the opposite taps, would halve each output's swing and make the leak cancel over the window; it needs two more ladder taps and a reference for the comparator, and was not built in this change. A scratch ramp deck with ideal quarter-threshold sources as the precharge taps estimates it: the replica's ramp error less the filter's cutoff error at code 16 spreads over 2.72% of the six corners (-3.20% at ss_cold to -0.48% at ff_hot_low), against 3.54% (-1.93% at ss_cold to +1.61% at ff_hot_low) with the present replica, so it would take out the fast, hot corners' excess but leave the slow corners about 2.5% slow, and that change alone would not bring the row within 1%. Both rows stay listed.
