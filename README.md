@@ -37,7 +37,7 @@ Figures from the `.ci/run` of commit 063bae6 on a clean clone, on eight cores: t
 
 The calibration is centred at tt (40.08 MHz), and the calibrated cutoff lies within 38.75 to 41.04 MHz at the six corners. CI's ten mismatch samples at tt calibrate to 39.39 to 40.72 MHz, with a sigma of 0.38 MHz, so mean less and plus three sigma spans 39.04 to 41.32 MHz. Outside CI, on the same circuits: `make crossings` calibrates to 39.30 to 40.91 MHz at the four crossings; `make mismatch` puts all thirty samples at tt within 39.39 to 41.53 MHz (sigma 0.42 MHz) and all ten at ff_hot_low within 38.26 to 39.49 MHz (sigma 0.41 MHz, mean less three sigma 37.55 MHz); `make budget` measures each term of the sigma on its own bench, and their root-sum-square (1.16%) agrees with the thirty samples (1.05%); `make yield` predicts the samples' sigma and yields from those terms. `doc/datasheet.md` has the budget, the crossings and mismatch runs, the model, the loops and the logic.
 
-`signoff/pending` lists every open item with its reason: the replica's tracking over the corners (-2.83 to +1.74%), from the replica's own leak over its window and a second term not yet explained, with the model's agreement at ff_cold that follows from it (3.04% against 3%) and the low mean at ff_hot_low over mismatch, the thirty samples' sigma (0.42 MHz against 0.4 MHz), the budget's terms above their aims, the model's mean over mismatch, the replica's zero-step drift (0.27% sigma against 0.25%), the output node's common-mode term (0.22% sigma against 0.2%), the OTA's gain (out of reach, with three recorded attempts), the common-mode gain's margin at ff_hot_low (-22.18 dB, 0.12 dB less than before the CMFB and servo changes), and the integrator's single-finger CMFB tails and mirror. The drawn integrator passes its own configuration (`signoff/integrator.toml`: DRC in KLayout and Magic, LVS, and its CMFB margin on the extracted cell at every corner).
+`signoff/pending` lists every open item with its reason: the replica's tracking over the corners (-2.83 to +1.74%), from the replica's own leak over its window, which adds to the filter's own finite-gain shift, and a remainder not yet explained, with the model's agreement at ff_cold that follows from it (3.04% against 3%) and the low mean at ff_hot_low over mismatch, the thirty samples' sigma (0.42 MHz against 0.4 MHz), the budget's terms above their aims, the model's mean over mismatch, the replica's zero-step drift (0.27% sigma against 0.25%), the output node's common-mode term (0.22% sigma against 0.2%), the OTA's gain (out of reach, with three recorded attempts), the common-mode gain's margin at ff_hot_low (-22.18 dB, 0.12 dB less than before the CMFB and servo changes), and the integrator's single-finger CMFB tails and mirror. The drawn integrator passes its own configuration (`signoff/integrator.toml`: DRC in KLayout and Magic, LVS, and its CMFB margin on the extracted cell at every corner).
 
 ## Quick start
 

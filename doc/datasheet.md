@@ -118,7 +118,7 @@ The drawn integrator's own configuration (`signoff/integrator.toml`) passed whol
 
 ## Crossings and mismatch
 
-`make crossings`, `make mismatch`, `make budget` and `make yield` were run in that order on the circuits of commit 6ab684a, which the CI run's commit 063bae6 leaves unchanged (it changes only documents and `signoff/pending`). Each target exits with an error; the misses are listed below and in `signoff/pending`.
+`make crossings`, `make mismatch`, `make budget` and `make yield` were run in that order on the circuits of commit 6ab684a, which the CI run's commit 063bae6 leaves unchanged (it changes only documents and `signoff/pending`). `make crossings`, `make mismatch` and `make budget` exit with an error, and `make yield` without one; the misses are listed below and in `signoff/pending`.
 
 The calibrate bench at the four crossings of the supply, temperature and passive ranges that the locked corners leave out (`make crossings`):
 
