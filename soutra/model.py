@@ -19,9 +19,9 @@ BOLTZMANN = 1.380649e-23
 CODES = 32
 BITS = 5
 TARGET_HZ = 40e6
-# The replica's capacitor is half a code larger than the filter's share, so its crossing sits half a
-# code above the filter's 40 MHz code and the search, which holds the code below the crossing,
-# lands on the nearest code.
+# The replica's capacitor is half a code larger than the filter's share. The model's replica tracks
+# the filter exactly, so its crossing sits half a code above the filter's 40 MHz code and the search,
+# which holds the code below the crossing, lands on the nearest code.
 CENTRING_CODES = 0.5
 SAMPLER_F = 0.3e-12
 # the common-mode servo's sensing gates on each output (cmoffset bench, 52 to 55 fF over the corners)

@@ -53,7 +53,9 @@ The search runs once after pd falls and rst_n rises, and takes 59 clock periods.
 | Trial, five times | eight periods each | precharge, a two-period ramp around a one-period 80 mV step, then 1.5 periods for the comparator |
 | Done | 59 | `done` rises, `cal_en` falls and the code holds until the next reset |
 
-In each trial the replica's capacitors precharge to vref ∓ 201 mV. On the falling clock edge before the step `pre` falls and `win` rises. The step lasts one period from rising edge to rising edge, the chopper swaps the replica at the falling edge inside it, and the ramp ends when `win` falls on the falling edge after it. The comparator, auto-zeroed during the precharge, then joins the capacitors and is read 1.5 periods after the ramp through a two-flop synchroniser. A high `cmp` means that the replica ramped too fast, and the trial bit is cleared. The search starts at 10000 and holds the code below the replica's crossing. The replica's capacitor is half a code larger than the filter's equivalent, so the held code is the one nearest the filter's 40 MHz code. The replica, comparator and ladder draw current only while `cal_en` is high.
+In each trial the replica's capacitors precharge to vref ∓ 201 mV. On the falling clock edge before the step `pre` falls and `win` rises. The step lasts one period from rising edge to rising edge, the chopper swaps the replica at the falling edge inside it, and the ramp ends when `win` falls on the falling edge after it. The comparator, auto-zeroed during the precharge, then joins the capacitors and is read 1.5 periods after the ramp through a two-flop synchroniser. A high `cmp` means that the replica ramped too fast, and the trial bit is cleared. The search starts at 10000 and holds the code below the replica's crossing. The replica's capacitor is half a code larger than the filter's equivalent, so the held code would be the one nearest the filter's 40 MHz code if the replica tracked the filter exactly. Its tracking error (row Replica tracking) can move the held code off the nearest one. The replica, comparator and ladder draw current only while `cal_en` is high.
+
+The code suits the supply and temperature at which the search ran. With the code held, the cutoff follows the transconductors' drift, and a part calibrated hot and then run cold can leave 38 to 42 MHz, so pulse rst_n to calibrate again after a large change of temperature.
 
 ## Performance
 
