@@ -8,7 +8,6 @@ CMFB loop gain of the filter
 vref vrefs vss 0.9
 rref vrefs vref 100
 iiref vdd iref 20u
-riref vdd iref 5meg
 ciref iref vss 0.5p
 vpd pd vss 0
 xbias vdd vss iref pd vbn vbp vcn vcp bias
@@ -87,7 +86,6 @@ hv2 t2 0 vr2 -1
 vrefr vrefsr 0 0.9
 rrefr vrefsr vrefr 100
 iirefr vdd irefr 20u
-rirefr vdd irefr 5meg
 cirefr irefr 0 0.5p
 vpdr pdr 0 0
 xbiasr vdd 0 irefr pdr vbnr vbpr vcnr vcpr bias

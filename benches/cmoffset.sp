@@ -7,7 +7,6 @@ vdd vdd 0 {vdd}
 vvref vrefs 0 0.9
 rvref vrefs vref 100
 iiref vdd iref 20u
-riref vdd iref 5meg
 ciref iref 0 0.5p
 * power-down released at 5 ns for the start-up transient; the operating points take the DC value
 vpd pd 0 dc 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)

@@ -7,7 +7,6 @@ vdd vdd 0 {vdd}
 vvref vrefs 0 0.9
 rvref vrefs vref 100
 iiref vdd iref 20u
-riref vdd iref 5meg
 ciref iref 0 0.5p
 vpd pd 0 0
 xbias vdd 0 iref pd vbn vbp vcn vcp bias

@@ -2,7 +2,6 @@ Comparator gain and decision delay
 .param cm=0.9 od=6m big=402m tclk=20n edge=0.2n
 vdd vdd 0 {vdd}
 iiref vdd iref 20u
-riref vdd iref 5meg
 ciref vdd iref 0.5p
 vpd pd 0 0
 ven cal_en 0 {vdd}

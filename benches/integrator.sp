@@ -11,7 +11,6 @@ vdd vdd 0 {vdd}
 vref vrefs 0 0.9
 rref vrefs vref 100
 iiref vdd iref 20u
-riref vdd iref 5meg
 ciref iref 0 0.5p
 vpd pd 0 0
 
@@ -46,7 +45,6 @@ xfree vdd 0 inp2 inn2 outp2 outn2 vref vtune vcn vcp vbn integrator
 vrefl vrefsl 0 0.9
 rrefl vrefsl vrefl 100
 iirefl vdd irefl 20u
-rirefl vdd irefl 5meg
 cirefl irefl 0 0.5p
 xbiasl vdd 0 irefl pd vbnl vbpl vcnl vcpl bias
 xdacl vdd 0 vbpl vcpl vrefl d4 d3 d2 d1 d0 pd vtunel dac

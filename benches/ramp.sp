@@ -8,7 +8,6 @@ Replica ramp against the filter
 * supply, reference current and vref
 vdd vdd 0 {vdd}
 iiref vdd iref 20u
-riref vdd iref 5meg
 ciref vdd iref 0.5p
 vpd pd 0 0
 vvref vref0 0 0.9

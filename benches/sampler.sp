@@ -11,7 +11,6 @@ Comparator trip point at the replica's capacitors
 * supply, reference current and vref
 vdd vdd 0 {vdd}
 iiref vdd iref 20u
-riref vdd iref 5meg
 ciref vdd iref 0.5p
 vpd pd 0 0
 ven cal_en 0 {vdd}

@@ -30,7 +30,6 @@ ccmp cmp 0 5f
 vsuppd vddpd 0 {vdd}
 vrefpd vrefpd 0 0.9
 iirefpd vddpd irefpd 20u
-rirefpd vddpd irefpd 5meg
 cirefpd irefpd 0 0.5p
 vpdpd pdspd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+edge} 0)
 rpdpd pdspd pdpd 100
@@ -42,7 +41,6 @@ xpd vddpd vrefpd irefpd pdpd vddpd rig
 vsupslow vddslow 0 pwl(0 0 {tslow} {vdd})
 vrefslow vrefslow 0 pwl(0 0 {tslow} 0.9)
 iirefslow vddslow irefslow pwl(0 0 {tslow} 20u)
-rirefslow vddslow irefslow 5meg
 cirefslow irefslow 0 0.5p
 rpdslow pdslow 0 100
 xslow vddslow vrefslow irefslow pdslow vddslow rig
@@ -51,7 +49,6 @@ xslow vddslow vrefslow irefslow pdslow vddslow rig
 vsupfast vddfast 0 pwl(0 0 {tfast} {vdd})
 vreffast vreffast 0 pwl(0 0 {tfast} 0.9)
 iireffast vddfast ireffast pwl(0 0 {tfast} 20u)
-rireffast vddfast ireffast 5meg
 cireffast ireffast 0 0.5p
 rpdfast pdfast 0 100
 xfast vddfast vreffast ireffast pdfast vddfast rig
@@ -62,7 +59,6 @@ xfast vddfast vreffast ireffast pdfast vddfast rig
 vsuplogic vddlogic 0 {vdd}
 vreflogic vreflogic 0 0.9
 iireflogic vddlogic ireflogic 20u
-rireflogic vddlogic ireflogic 5meg
 cireflogic ireflogic 0 0.5p
 vpdlogic pdslogic 0 pwl(0 {vdd} {tpd} {vdd} {tpd+edge} 0)
 rpdlogic pdslogic pdlogic 100

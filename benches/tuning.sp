@@ -21,7 +21,6 @@ vdd vdd 0 {vdd}
 vref vrefs 0 0.9
 rref vrefs vref 100
 iiref vdd iref 20u
-riref vdd iref 5meg
 ciref iref 0 0.5p
 vpd pd 0 0
 

@@ -23,7 +23,6 @@ vsupply vdd 0 {vdd}
 vvref vrefs 0 0.9
 rvref vrefs pref 100
 iiref vdd iref 20u
-rirefo vdd iref 5meg
 ciref iref 0 0.5p
 vpd pd 0 0
 
