@@ -32,15 +32,20 @@ DUMP_DIODE_LENGTH = 2
 # current that grows faster than the code, and the products of bits carry that growth.
 # Products of four or five bits and the two smallest of three (210, 310) are left out.
 # A fraction of a finger is one narrow finger at a longer length, and a long finger's current
-# does not follow its length exactly, so the weights were trimmed on the tuning bench at tt
-# for gm from 0.6496 to 1.3504 of 355 uS in equal steps (2.377 to 2.397 % a code).
-BASE_UNITS = 57.5582
+# does not follow its length exactly, so the weights were trimmed on the tuning bench at tt, with
+# 20 uA into iref, for gm from 0.6472 to 1.3568 of 355 uS in equal steps (2.388 to 2.437 % a code).
+# Both ends sit about 0.5 % past the 0.65 and 1.35 that the span needs, so the span survives that
+# much error in the reference current or the overall scale.
+# The trim kept every cell's count of devices and stacked segments, so the array's device list is
+# unchanged and the fixed-seed mismatch samples, drawn device by device in netlist order, stay
+# comparable with those of the earlier trim. Some cells sit at the edge of that range.
+BASE_UNITS = 57.7719
 CELLS = {
-    (0,): 0.6852, (1,): 1.4170, (2,): 2.9179, (3,): 6.1283, (4,): 13.4734,
-    (1, 0): 0.0382, (2, 0): 0.0686, (3, 0): 0.1153, (4, 0): 0.2989, (2, 1): 0.1128, (3, 1): 0.2642,
-    (4, 1): 0.5948, (3, 2): 0.5565, (4, 2): 1.2361, (4, 3): 2.6022,
-    (4, 1, 0): 0.0109, (3, 2, 0): 0.0097, (4, 2, 0): 0.0225, (4, 3, 0): 0.0727, (3, 2, 1): 0.0197,
-    (4, 2, 1): 0.0692, (4, 3, 1): 0.1177, (4, 3, 2): 0.2705,
+    (0,): 0.7013, (1,): 1.4451, (2,): 2.9807, (3,): 6.2499, (4,): 13.6959,
+    (1, 0): 0.0392, (2, 0): 0.0685, (3, 0): 0.1182, (4, 0): 0.3077, (2, 1): 0.1135, (3, 1): 0.2696,
+    (4, 1): 0.6052, (3, 2): 0.5713, (4, 2): 1.2719, (4, 3): 2.6618,
+    (4, 1, 0): 0.0109, (3, 2, 0): 0.0109, (4, 2, 0): 0.0227, (4, 3, 0): 0.0742, (3, 2, 1): 0.0218,
+    (4, 2, 1): 0.0739, (4, 3, 1): 0.1222, (4, 3, 2): 0.2718,
 }
 
 

@@ -79,100 +79,100 @@ xmpup vp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xmpdf vtref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vtune array, base cell
-xmbt cbt vp vdd vdd sky130_fd_pr__pfet_01v8 w=138 l=2 nf=230 ad=40.02 as=40.02 pd=409.4 ps=409.4
-xmbtf cbt vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=8.591 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmbt cbt vp vdd vdd sky130_fd_pr__pfet_01v8 w=138.6 l=2 nf=231 ad=40.194 as=40.194 pd=411.18 ps=411.18
+xmbtf cbt vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.982 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbkt vtune vcd cbt vdd sky130_fd_pr__pfet_01v8_lvt w=34.8 l=0.5 nf=58 ad=10.092 as=10.092 pd=103.24 ps=103.24
 
 * vtune array, one cell a product of code bits
 * A cell reaches vtune through one series switch for each of its bits, and is dumped
 * through parallel ones while any of them is low.
 xmut0 ct0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
-xmut0f ct0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.7 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut0f ct0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.484 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt0 st0 vcd ct0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot0 vtune db0 st0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt0 dump d0 st0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmut1 ct1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=5 ad=0.87 as=0.87 pd=8.9 ps=8.9
-xmut1f ct1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.994 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut1f ct1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.563 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt1 st1 vcd ct1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot1 vtune db1 st1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt1 dump d1 st1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmut2 ct2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=2 nf=11 ad=1.914 as=1.914 pd=19.58 ps=19.58
-xmut2f ct2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.978 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut2f ct2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.167 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt2 st2 vcd ct2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=3 ad=0.522 as=0.522 pd=5.34 ps=5.34
 xmsot2 vtune db2 st2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt2 dump d2 st2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmut3 ct3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=2 nf=24 ad=4.176 as=4.176 pd=42.72 ps=42.72
-xmut3f ct3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=3.897 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut3f ct3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.001 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt3 st3 vcd ct3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 nf=6 ad=1.044 as=1.044 pd=10.68 ps=10.68
 xmsot3 vtune db3 st3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt3 dump d3 st3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmut4 ct4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=31.8 l=2 nf=53 ad=9.222 as=9.222 pd=94.34 ps=94.34
-xmut4f ct4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.238 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmkt4 st4 vcd ct4 vdd sky130_fd_pr__pfet_01v8_lvt w=7.8 l=0.5 nf=13 ad=2.262 as=2.262 pd=23.14 ps=23.14
+xmut4 ct4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=32.4 l=2 nf=54 ad=9.396 as=9.396 pd=96.12 ps=96.12
+xmut4f ct4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.552 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmkt4 st4 vcd ct4 vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.5 nf=14 ad=2.436 as=2.436 pd=24.92 ps=24.92
 xmsot4 vtune db4 st4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt4 dump d4 st4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmut10 ct10 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=13.089 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut10 ct10 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=12.755 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt10 st10 vcd ct10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot10_1 tt100 db1 st10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot10_0 vtune db0 tt100 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt10_1 dump d1 st10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt10_0 dump d0 st10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut20 ct20 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=7.289 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut20 ct20 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=7.299 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt20 st20 vcd ct20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot20_2 tt200 db2 st20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot20_0 vtune db0 tt200 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt20_2 dump d2 st20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt20_0 dump d0 st20 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut30 ct30 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4.337 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut30 ct30 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4.23 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt30 st30 vcd ct30 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot30_3 tt300 db3 st30 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot30_0 vtune db0 tt300 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt30_3 dump d3 st30 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt30_0 dump d0 st30 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmut40 ct40 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmut40f ct40 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=10.225 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut40f ct40 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=8.666 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt40 st40 vcd ct40 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot40_4 tt400 db4 st40 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot40_0 vtune db0 tt400 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt40_4 dump d4 st40 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt40_0 dump d0 st40 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut21 ct21 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4.433 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut21 ct21 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4.405 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt21 st21 vcd ct21 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot21_2 tt210 db2 st21 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot21_1 vtune db1 tt210 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt21_2 dump d2 st21 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt21_1 dump d1 st21 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmut31 ct31 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmut31f ct31x0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12.324 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut31fs1 ct31 vp ct31x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12.324 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut31f ct31x0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.929 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut31fs1 ct31 vp ct31x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.929 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkt31 st31 vcd ct31 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot31_3 tt310 db3 st31 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot31_1 vtune db1 tt310 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt31_3 dump d3 st31 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt31_1 dump d1 st31 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmut41 ct41 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
-xmut41f ct41 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=5.274 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut41f ct41 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4.753 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt41 st41 vcd ct41 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot41_4 tt410 db4 st41 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot41_1 vtune db1 tt410 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt41_4 dump d4 st41 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt41_1 dump d1 st41 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmut32 ct32 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2 nf=2 ad=0.348 as=0.348 pd=3.56 ps=3.56
-xmut32f ct32 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=8.85 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut32f ct32 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=7.013 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt32 st32 vcd ct32 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot32_3 tt320 db3 st32 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot32_2 vtune db2 tt320 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt32_3 dump d3 st32 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt32_2 dump d2 st32 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut42 ct42 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=2 nf=4 ad=0.696 as=0.696 pd=7.12 ps=7.12
-xmut42f ct42 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2.118 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut42 ct42 vp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=5 ad=0.87 as=0.87 pd=8.9 ps=8.9
+xmut42f ct42 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.982 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkt42 st42 vcd ct42 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot42_4 tt420 db4 st42 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsot42_2 vtune db2 tt420 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt42_4 dump d4 st42 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdt42_2 dump d2 st42 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmut43 ct43 vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=10 ad=1.74 as=1.74 pd=17.8 ps=17.8
-xmut43f ct43 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4.892 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut43f ct43 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=3.09 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt43 st43 vcd ct43 vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 nf=3 ad=0.522 as=0.522 pd=5.34 ps=5.34
 xmsot43_4 tt430 db4 st43 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsot43_3 vtune db3 tt430 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -188,9 +188,9 @@ xmsot410_0 vtune db0 tt4101 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 a
 xmsdt410_4 dump d4 st410 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt410_1 dump d1 st410 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt410_0 dump d0 st410 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut320 ct320x0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12.027 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut320s1 ct320x1 vp ct320x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12.027 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut320s2 ct320 vp ct320x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12.027 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut320 ct320x0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10.703 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut320s1 ct320x1 vp ct320x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10.703 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut320s2 ct320 vp ct320x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10.703 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkt320 st320 vcd ct320 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot320_3 tt3200 db3 st320 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot320_2 tt3201 db2 tt3200 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -198,7 +198,7 @@ xmsot320_0 vtune db0 tt3201 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 a
 xmsdt320_3 dump d3 st320 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt320_2 dump d2 st320 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt320_0 dump d0 st320 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut420 ct420 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.556 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut420 ct420 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.419 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkt420 st420 vcd ct420 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot420_4 tt4200 db4 st420 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot420_2 tt4201 db2 tt4200 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -206,7 +206,7 @@ xmsot420_0 vtune db0 tt4201 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 a
 xmsdt420_4 dump d4 st420 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt420_2 dump d2 st420 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt420_0 dump d0 st420 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut430 ct430 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=6.878 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut430 ct430 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=6.739 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt430 st430 vcd ct430 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot430_4 tt4300 db4 st430 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot430_3 tt4301 db3 tt4300 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -214,8 +214,8 @@ xmsot430_0 vtune db0 tt4301 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 a
 xmsdt430_4 dump d4 st430 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt430_3 dump d3 st430 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt430_0 dump d0 st430 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut321 ct321x0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.883 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut321s1 ct321 vp ct321x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.883 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut321 ct321x0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.028 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut321s1 ct321 vp ct321x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.028 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkt321 st321 vcd ct321 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot321_3 tt3210 db3 st321 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot321_2 tt3211 db2 tt3210 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -223,7 +223,7 @@ xmsot321_1 vtune db1 tt3211 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 a
 xmsdt321_3 dump d3 st321 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt321_2 dump d2 st321 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt321_1 dump d1 st321 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut421 ct421 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=7.225 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut421 ct421 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=6.766 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt421 st421 vcd ct421 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot421_4 tt4210 db4 st421 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot421_2 tt4211 db2 tt4210 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -231,7 +231,7 @@ xmsot421_1 vtune db1 tt4211 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 a
 xmsdt421_4 dump d4 st421 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt421_2 dump d2 st421 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt421_1 dump d1 st421 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut431 ct431 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4.248 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmut431 ct431 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=4.092 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmkt431 st431 vcd ct431 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot431_4 tt4310 db4 st431 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot431_3 tt4311 db3 tt4310 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -240,8 +240,8 @@ xmsdt431_4 dump d4 st431 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0
 xmsdt431_3 dump d3 st431 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsdt431_1 dump d1 st431 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmut432 ct432 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmut432f ct432x0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.537 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmut432fs1 ct432 vp ct432x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.537 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut432f ct432x0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.028 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmut432fs1 ct432 vp ct432x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.028 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmkt432 st432 vcd ct432 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmsot432_4 tt4320 db4 st432 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsot432_3 tt4321 db3 tt4320 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
