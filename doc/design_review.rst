@@ -218,3 +218,8 @@ The circuit of commit 643212c met every row of the specification at six corners 
      - model does not predict
      - ``make yield`` takes every term's sigma from ``make budget``'s values and the filter's spread at a fixed code from the tracking bench, and prints its sigma and yields beside the thirty samples of ``make mismatch``, with rough 90% bounds. A disagreement fails the target.
      - ``make yield``: predicted sigma 0.453 MHz against the thirty samples' 0.420 MHz (rough 90% bounds 0.329 to 0.511 MHz), and yields of 100% and 97.5% within 5% and 2.5% against 100% and 96.7%, all within the samples' bounds, on the circuits of commit 6ab684a. The means disagree (39.99 against 40.30 MHz, about four standard errors of the samples' mean); the target compares the sigma and the yields, not the means, so it exits without an error, and the means are listed and not refitted.
+   * - D9
+     - With exactly 20 uA into iref the DAC reached 1.338 of 355 uS at code 31.
+     - misses ``tuning_high``
+     - The benches' 5 Mohm is gone, and the cells are trimmed again.
+     - Row ``tuning_high``: 1.357 at tt, CI run of commit 9053c9b.

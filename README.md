@@ -18,26 +18,26 @@ Every capacitor that sets a time constant, in the filter and in the replica, is 
 
 ## Results
 
-Figures from the `.ci/run` of commit 063bae6 on a clean clone, on eight cores: the drawn integrator's sign-off ended `SIGNOFF PASS`, and the whole circuit's `SIGNOFF OPEN` (41 of 46 spec items met, every miss in `signoff/pending`, its four planted faults caught, as is the layout fault of the integrator's configuration). The four integrators are the drawn cell, extracted with capacitance only; every other block is a schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
+Figures from the `.ci/run` of commit 9053c9b on a clean clone, on eight cores: the drawn integrator's sign-off ended `SIGNOFF PASS`, and the whole circuit's `SIGNOFF OPEN` (41 of 46 spec items met, every miss in `signoff/pending`, its four planted faults caught, as is the layout fault of the integrator's configuration). The four integrators are the drawn cell, extracted with capacitance only; every other block is a schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
 
 | Parameter | Condition | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low | Limit |
 |---|---|---|---|---|---|---|---|---|
 | Held code |  | 20 | 27 | 25 | 14 | 25 | 16 |  |
-| Cutoff after calibration (MHz) | held code | 40.08 | 41.04 | 40.38 | 39.35 | 38.75 | 39.30 | 38 to 42 |
-| Cutoff at code 16 (MHz) | uncalibrated | 36.41 | 32.02 | 32.46 | 41.25 | 31.26 | 39.30 | reported |
-| 40 MHz tone against 5 MHz tone (dB) | two tones of 100 mVppd | -3.01 | -2.81 | -2.96 | -3.16 | -3.30 | -3.20 | -3.478 to -2.606 |
-| Magnitude error from Butterworth (dB) | up to the cutoff | 0.029 | 0.030 | 0.052 | 0.057 | 0.073 | 0.036 | at most 0.5 |
-| HD3 (dBc) | 5 MHz, 200 mVppd output | -60.2 | -61.2 | -56.4 | -50.8 | -58.3 | -57.4 | at most -40 |
-| Common-mode gain (dB) | DC to 100 MHz | -35.0 | -31.5 | -42.5 | -41.6 | -24.7 | -22.2 | at most -20 |
-| Output noise (uVrms, .noise estimate) | 100 kHz to 100 MHz | 269 | 262 | 226 | 278 | 264 | 307 | at most 400 (tt, ss_hot) |
-| Supply power (mW) | after calibration | 2.61 | 2.68 | 2.08 | 2.52 | 3.07 | 2.78 | at most 5.5 (tt) |
+| Cutoff after calibration (MHz) | held code | 40.16 | 41.21 | 40.57 | 39.31 | 38.89 | 39.35 | 38 to 42 |
+| Cutoff at code 16 (MHz) | uncalibrated | 36.44 | 32.06 | 32.59 | 41.30 | 31.29 | 39.35 | reported |
+| 40 MHz tone against 5 MHz tone (dB) | two tones of 100 mVppd | -2.99 | -2.78 | -2.92 | -3.17 | -3.26 | -3.19 | -3.478 to -2.606 |
+| Magnitude error from Butterworth (dB) | up to the cutoff | 0.029 | 0.030 | 0.052 | 0.058 | 0.074 | 0.035 | at most 0.5 |
+| HD3 (dBc) | 5 MHz, 200 mVppd output | -60.1 | -61.1 | -56.5 | -50.7 | -58.2 | -57.3 | at most -40 |
+| Common-mode gain (dB) | DC to 100 MHz | -34.9 | -31.5 | -42.3 | -41.5 | -24.8 | -22.3 | at most -20 |
+| Output noise (uVrms, .noise estimate) | 100 kHz to 100 MHz | 268 | 262 | 226 | 277 | 264 | 307 | at most 400 (tt, ss_hot) |
+| Supply power (mW) | after calibration | 2.61 | 2.68 | 2.08 | 2.51 | 3.08 | 2.77 | at most 5.5 (tt) |
 | Calibration time (clock cycles) | reset release to done | 59 | 59 | 59 | 59 | 59 | 59 | at most 64 |
-| Replica tracking (%) | `ramp` bench, crossing less half a code against the filter's 40 MHz code | 0.32 | 1.74 | 1.27 | -1.94 | -1.95 | -2.83 | -1 to 1 (own row) |
-| Model against transistors (%) | `model` bench, calibrated cutoff | 0.00 | 2.09 | 0.06 | 3.04 | 2.75 | 2.88 | at most 3 |
+| Replica tracking (%) | `ramp` bench, crossing less half a code against the filter's 40 MHz code | 0.27 | 1.73 | 1.27 | -2.01 | -1.92 | -2.81 | -1 to 1 (own row) |
+| Model against transistors (%) | `model` bench, calibrated cutoff | 0.01 | 0.06 | 2.54 | 3.09 | 2.76 | 2.91 | at most 3 |
 
-The calibration is centred at tt (40.08 MHz), and the calibrated cutoff lies within 38.75 to 41.04 MHz at the six corners. CI's ten mismatch samples at tt calibrate to 39.39 to 40.72 MHz, with a sigma of 0.38 MHz, so mean less and plus three sigma spans 39.04 to 41.32 MHz. Outside CI, on the same circuits: `make crossings` calibrates to 39.30 to 40.91 MHz at the four crossings; `make mismatch` puts all thirty samples at tt within 39.39 to 41.53 MHz (sigma 0.42 MHz) and all ten at ff_hot_low within 38.26 to 39.49 MHz (sigma 0.41 MHz, mean less three sigma 37.55 MHz); `make budget` measures each term of the sigma on its own bench, and their root-sum-square (1.16%) agrees with the thirty samples (1.05%); `make yield` predicts the samples' sigma and yields from those terms. `doc/datasheet.md` has the budget, the crossings and mismatch runs, the model, the loops and the logic.
+The calibration is centred at tt (40.16 MHz), and the calibrated cutoff lies within 38.89 to 41.21 MHz at the six corners. CI's ten mismatch samples at tt calibrate to 39.45 to 40.79 MHz, with a sigma of 0.385 MHz, so mean less and plus three sigma spans 39.09 to 41.41 MHz. Outside CI, on the same commit: `make crossings` calibrates to 39.35 to 41.07 MHz at the four crossings; `make mismatch` puts all thirty samples at tt within 39.45 to 40.88 MHz (sigma 0.415 MHz) and all ten at ff_hot_low within 38.36 to 39.56 MHz (sigma 0.403 MHz, mean less three sigma 37.63 MHz); `make budget` measures each term of the sigma on its own bench, and their root-sum-square (1.17%) agrees with the thirty samples (1.04%); `make yield` predicts the samples' sigma and yields from those terms. `doc/datasheet.md` has the budget, the crossings and mismatch runs, the model, the loops and the logic.
 
-`signoff/pending` lists every open item with its reason: the replica's tracking over the corners (-2.83 to +1.74%), from the replica's own leak over its window, which adds to the filter's own finite-gain shift, and a remainder not yet explained, with the model's agreement at ff_cold that follows from it (3.04% against 3%) and the low mean at ff_hot_low over mismatch, the thirty samples' sigma (0.42 MHz against 0.4 MHz), the budget's terms above their aims, the model's mean over mismatch, the replica's zero-step drift (0.27% sigma against 0.25%), the output node's common-mode term (0.22% sigma against 0.2%), the OTA's gain (out of reach, with three recorded attempts), the common-mode gain's margin at ff_hot_low (-22.18 dB, 0.12 dB less than before the CMFB and servo changes), and the integrator's single-finger CMFB tails and mirror. The drawn integrator passes its own configuration (`signoff/integrator.toml`: DRC in KLayout and Magic, LVS, and its CMFB margin on the extracted cell at every corner).
+`signoff/pending` lists every open item with its reason: the replica's tracking over the corners (-2.81 to +1.73%), from the replica's own leak over its window, which adds to the filter's own finite-gain shift, and a remainder not yet explained, with the model's agreement at ff_cold that follows from it (3.09% against 3%) and the low mean at ff_hot_low over mismatch, the thirty samples' sigma (0.415 MHz against 0.4 MHz), the budget's terms above their aims, the model's mean over mismatch, the replica's zero-step drift (0.27% sigma against 0.25%), the output node's common-mode term (0.22% sigma against 0.2%), the OTA's gain (out of reach, with three recorded attempts), the common-mode gain's margin at ff_hot_low (-22.26 dB, 0.04 dB short of the margin kept before the CMFB and servo changes), and the integrator's single-finger CMFB tails and mirror. The drawn integrator passes its own configuration (`signoff/integrator.toml`: DRC in KLayout and Magic, LVS, and its CMFB margin on the extracted cell at every corner).
 
 ## Quick start
 
@@ -102,4 +102,4 @@ After reset the code is 10000. The logic leaves reset through a two-flop synchro
 
 ## Run time
 
-The `.ci/run` of 063bae6 named above, on a clean clone on eight cores with an empty HOME, took 1553 s of wall time, of which `signoff run signoff/integrator.toml` took 27 s and `signoff run signoff/soutra.toml` 1513 s (its planted faults 140 s of that). The `.ci/run` of 6ab684a, whose circuits 063bae6 leaves unchanged, took 1440 s and gave the same figures. One calibrate bench takes about 300 to 330 s of ngspice CPU per corner with the merged extraction, the model bench about 140 to 230 s, and the logic's flow about 70 s on two cores. Neither commit was run on two cores; the two-core run of commit cdec7f1 took 3643 s.
+The `.ci/run` of 9053c9b named above, on a clean clone on eight cores with an empty HOME, took 3087 s of wall time, of which `signoff run signoff/integrator.toml` took 60 s and `signoff run signoff/soutra.toml` 3004 s (its planted faults 206 s of that). The `.ci/run` of 063bae6, on the earlier DAC trim, took 1553 s. The cause of the longer time was not looked into. In the run of 9053c9b one calibrate bench took 496 to 583 s of ngspice CPU per corner with the merged extraction and the model bench 428 to 583 s, against about 300 to 330 s and 140 to 230 s in the run of 063bae6, and the logic's flow about 70 s on two cores. Neither commit was run on two cores; the two-core run of commit cdec7f1 took 3643 s.

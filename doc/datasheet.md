@@ -59,36 +59,36 @@ The code suits the supply and temperature at which the search ran. With the code
 
 ## Performance
 
-Figures from the `.ci/run` of commit 063bae6 on a clean clone (the whole circuit's sign-off ended `SIGNOFF OPEN`, every miss listed in `signoff/pending`). The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
+Figures from the `.ci/run` of commit 9053c9b on a clean clone (the whole circuit's sign-off ended `SIGNOFF OPEN`, every miss listed in `signoff/pending`). The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, high R and C), ss_cold (1.7 V, -40 C, high R and C), ff_cold (1.9 V, -40 C, low R and C), ff_hot (1.7 V, 85 C, high R and C) and ff_hot_low (1.7 V, 85 C, low R and C), the worst crossing of `make crossings`.
 
 | Parameter | Condition | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low | Limit |
 |---|---|---|---|---|---|---|---|---|
 | Held code |  | 20 | 27 | 25 | 14 | 25 | 16 |  |
-| Cutoff after calibration (MHz) | held code | 40.08 | 41.04 | 40.38 | 39.35 | 38.75 | 39.30 | 38 to 42 |
-| Cutoff at code 16 (MHz) | uncalibrated | 36.41 | 32.02 | 32.46 | 41.25 | 31.26 | 39.30 | reported |
-| 40 MHz tone against 5 MHz tone (dB) | two tones of 100 mVppd | -3.01 | -2.81 | -2.96 | -3.16 | -3.30 | -3.20 | -3.478 to -2.606 |
-| Magnitude error from Butterworth (dB) | up to the cutoff | 0.029 | 0.030 | 0.052 | 0.057 | 0.073 | 0.036 | at most 0.5 |
-| HD3 (dBc) | 5 MHz, 200 mVppd output | -60.2 | -61.2 | -56.4 | -50.8 | -58.3 | -57.4 | at most -40 |
-| Common-mode gain (dB) | DC to 100 MHz | -35.0 | -31.5 | -42.5 | -41.6 | -24.7 | -22.2 | at most -20 |
-| Output noise (uVrms, .noise estimate) | 100 kHz to 100 MHz | 269 | 262 | 226 | 278 | 264 | 307 | at most 400 (tt, ss_hot) |
-| Supply power (mW) | after calibration | 2.61 | 2.68 | 2.08 | 2.52 | 3.07 | 2.78 | at most 5.5 (tt) |
+| Cutoff after calibration (MHz) | held code | 40.16 | 41.21 | 40.57 | 39.31 | 38.89 | 39.35 | 38 to 42 |
+| Cutoff at code 16 (MHz) | uncalibrated | 36.44 | 32.06 | 32.59 | 41.30 | 31.29 | 39.35 | reported |
+| 40 MHz tone against 5 MHz tone (dB) | two tones of 100 mVppd | -2.99 | -2.78 | -2.92 | -3.17 | -3.26 | -3.19 | -3.478 to -2.606 |
+| Magnitude error from Butterworth (dB) | up to the cutoff | 0.029 | 0.030 | 0.052 | 0.058 | 0.074 | 0.035 | at most 0.5 |
+| HD3 (dBc) | 5 MHz, 200 mVppd output | -60.1 | -61.1 | -56.5 | -50.7 | -58.2 | -57.3 | at most -40 |
+| Common-mode gain (dB) | DC to 100 MHz | -34.9 | -31.5 | -42.3 | -41.5 | -24.8 | -22.3 | at most -20 |
+| Output noise (uVrms, .noise estimate) | 100 kHz to 100 MHz | 268 | 262 | 226 | 277 | 264 | 307 | at most 400 (tt, ss_hot) |
+| Supply power (mW) | after calibration | 2.61 | 2.68 | 2.08 | 2.51 | 3.08 | 2.77 | at most 5.5 (tt) |
 | Calibration time (clock cycles) | reset release to done | 59 | 59 | 59 | 59 | 59 | 59 | at most 64 |
-| Replica tracking (%) | `ramp` bench, crossing less half a code against the filter's 40 MHz code | 0.32 | 1.74 | 1.27 | -1.94 | -1.95 | -2.83 | -1 to 1 (own row) |
-| Model against transistors (%) | `model` bench, calibrated cutoff | 0.00 | 2.09 | 0.06 | 3.04 | 2.75 | 2.88 | at most 3 |
+| Replica tracking (%) | `ramp` bench, crossing less half a code against the filter's 40 MHz code | 0.27 | 1.73 | 1.27 | -2.01 | -1.92 | -2.81 | -1 to 1 (own row) |
+| Model against transistors (%) | `model` bench, calibrated cutoff | 0.01 | 0.06 | 2.54 | 3.09 | 2.76 | 2.91 | at most 3 |
 
-Over the ten fixed-seed mismatch samples of that run at tt the calibrated cutoff lies between 39.39 and 40.72 MHz (mean 40.18 MHz, sigma 0.38 MHz), so mean less and plus three sigma spans 39.04 to 41.32 MHz, inside 38 to 42 MHz.
+Over the ten fixed-seed mismatch samples of that run at tt the calibrated cutoff lies between 39.45 and 40.79 MHz (mean 40.25 MHz, sigma 0.385 MHz), so mean less and plus three sigma spans 39.09 to 41.41 MHz, inside 38 to 42 MHz.
 
-The replica now misstates the filter by up to 2.8% at the corners (row "Replica tracking"). Scratch copies of the `ramp` bench at the nominal devices found two terms. The replica leaks over its window, most at ff_hot and ff_hot_low, where the PMOS cascode of the output that starts 200 mV above vref leaves saturation (a zero-step decay of 4.97 and 6.31% of the threshold there, against 1.10 to 2.78% at the other corners), and the leak makes the replica fast. The filter's own cutoff shift from the OTA's finite gain and excess phase (-0.66 to -2.66% by the model bench, -1.08% at tt) is not followed by the replica, whose leak moves the cutoff the same way, and the replica's error less the filter's falls by about 0.1% a code; about +1.3% at ss_hot and -1.4% at ff_cold is not explained yet. Every calibrated cutoff still lies within 38.75 to 41.04 MHz, but at ff_cold the model, which assumes a replica that tracks, holds one code above the transistors and misses its 3% by 0.04%. Both rows are listed in `signoff/pending`, and `doc/notes.md` has the scratch runs and the five changes tried.
+The replica now misstates the filter by up to 2.8% at the corners (row "Replica tracking"). Scratch copies of the `ramp` bench at the nominal devices found two terms. The replica leaks over its window, most at ff_hot and ff_hot_low, where the PMOS cascode of the output that starts 200 mV above vref leaves saturation (a zero-step decay of 4.97 and 6.31% of the threshold there, against 1.10 to 2.78% at the other corners), and the leak makes the replica fast. The filter's own cutoff shift from the OTA's finite gain and excess phase (-0.66 to -2.66% by the model bench, -1.08% at tt) is not followed by the replica, whose leak moves the cutoff the same way, and the replica's error less the filter's falls by about 0.1% a code; about +1.3% at ss_hot and -1.4% at ff_cold is not explained yet. Every calibrated cutoff still lies within 38.89 to 41.21 MHz, but at ff_cold the model, which assumes a replica that tracks, holds one code above the transistors and misses its 3% by 0.09%. Both rows are listed in `signoff/pending`, and `doc/notes.md` has the scratch runs and the five changes tried.
 
 The OTA's figures on the extracted cell, from the `integrator` bench of the same run:
 
 | OTA figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|---|
-| gm per half at code 16 (uS) | 336.4 | 334.6 | 335.0 | 339.9 | 332.1 | 332.2 |
-| DC gain (dB) | 49.2 | 44.5 | 51.2 | 50.1 | 39.4 | 39.4 |
-| excess phase at 40 MHz (deg) | -0.23 | -0.17 | -0.30 | -0.28 | -0.28 | -0.13 |
-| HD3 at ±50 mV per side (dBc) | -53.1 | -55.4 | -48.3 | -49.2 | -54.7 | -54.7 |
-| CMFB margin, filter output load (deg) | 81.9 | 82.9 | 83.6 | 81.1 | 80.1 | 77.7 |
+| gm per half at code 16 (uS) | 336.7 | 334.9 | 336.3 | 340.3 | 332.4 | 332.4 |
+| DC gain (dB) | 49.2 | 44.5 | 51.2 | 50.0 | 39.4 | 39.4 |
+| excess phase at 40 MHz (deg) | -0.22 | -0.17 | -0.29 | -0.28 | -0.28 | -0.12 |
+| HD3 at ±50 mV per side (dBc) | -53.0 | -55.3 | -48.3 | -49.2 | -54.5 | -54.5 |
+| CMFB margin, filter output load (deg) | 82.0 | 83.0 | 83.6 | 81.1 | 80.2 | 77.8 |
 
 The OTA's gain misses the plan's 56 dB at every corner. Its row carries three recorded attempts (`doc/attempts/`) and stays listed as out of reach within the 1.7 V headroom.
 
@@ -96,19 +96,19 @@ The other blocks, all schematics, from the same CI run:
 
 | Block | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|---|---|
-| DAC | gm(0) against 355 uS | 0.650 | 0.661 | 0.648 | 0.633 | 0.640 | 0.640 |
-| DAC | gm(31) against 355 uS | 1.350 | 1.315 | 1.354 | 1.410 | 1.331 | 1.331 |
-| DAC | target code | 18.3 | 23.2 | 22.5 | 13.6 | 23.0 | 14.6 |
-| DAC | steps over every code (%) | 2.38 to 2.40 | 2.09 to 2.75 | 1.85 to 2.58 | 1.89 to 2.85 | 2.33 to 2.49 | 2.33 to 2.49 |
-| DAC | vtune at code 31 (V) | 1.08 | 1.20 | 1.01 | 0.98 | 1.14 | 1.14 |
-| Replica | precharged difference against the threshold (%) | 0.032 | -0.081 | -0.154 | 0.168 | 0.047 | 0.087 |
+| DAC | gm(0) against 355 uS | 0.647 | 0.659 | 0.647 | 0.630 | 0.638 | 0.638 |
+| DAC | gm(31) against 355 uS | 1.357 | 1.321 | 1.362 | 1.417 | 1.338 | 1.338 |
+| DAC | target code | 18.2 | 23.1 | 22.3 | 13.6 | 22.9 | 14.6 |
+| DAC | steps over every code (%) | 2.39 to 2.44 | 2.13 to 2.71 | 2.13 to 2.60 | 2.06 to 2.89 | 2.35 to 2.50 | 2.35 to 2.50 |
+| DAC | vtune at code 31 (V) | 1.08 | 1.20 | 1.02 | 0.98 | 1.14 | 1.14 |
+| Replica | precharged difference against the threshold (%) | 0.032 | -0.080 | -0.156 | 0.168 | 0.048 | 0.089 |
 | Ladder | threshold (mV) | 398.0 | 398.0 | 397.7 | 397.9 | 398.7 | 397.8 |
 | Comparator | trip point at the replica's capacitors (mV) | -0.01 | -0.05 | -0.18 | 0.01 | 0.02 | 0.04 |
-| Comparator | decision after the ramp, rising (ns) | 1.53 | 0.00 | 0.00 | 1.73 | 2.39 | 2.55 |
-| Comparator | decision after the ramp, falling (ns) | 2.05 | 2.67 | 3.13 | 1.63 | 1.81 | 1.89 |
-| Servo | output node's common mode against vref (mV) | 0.03 | -0.63 | -1.28 | 0.63 | 0.11 | 0.11 |
+| Comparator | decision after the ramp, rising (ns) | 1.55 | 0.00 | 0.00 | 1.75 | 2.41 | 2.57 |
+| Comparator | decision after the ramp, falling (ns) | 2.05 | 2.67 | 3.13 | 1.63 | 1.79 | 1.87 |
+| Servo | output node's common mode against vref (mV) | 0.05 | -0.62 | -1.27 | 0.64 | 0.13 | 0.13 |
 
-The DAC spans -35.0% to +35.0% of 355 uS at tt, and every step there is 2.38 to 2.40%. A rising decision of 0 ns means that the comparator's output was already past the read level when the ramp ended. At a quarter code step past the trip point the comparator decides within 3.4 ns rising and 4.5 ns falling at every corner (`sampler` bench).
+The DAC spans -35.3% to +35.7% of 355 uS at tt, with exactly 20 uA into iref, and every step there is 2.39 to 2.44%. A rising decision of 0 ns means that the comparator's output was already past the read level when the ramp ended. At a quarter code step past the trip point the comparator decides within 3.4 ns rising and 4.5 ns falling at every corner (`sampler` bench).
 
 ## Drawn integrator
 
@@ -116,20 +116,20 @@ The integrator (OTA with its CMFF pair, CMFB amplifier, neutralising capacitors 
 
 ![Drawn integrator](integrator.png)
 
-The drawn integrator's own configuration (`signoff/integrator.toml`) passed whole in the same run (`SIGNOFF PASS`): no DRC error in KLayout's deck or Magic's full rules, an LVS match, and a CMFB phase margin of 80.1 to 83.6 degrees on the extracted cell driving the filter's output node at the five locked corners.
+The drawn integrator's own configuration (`signoff/integrator.toml`) passed whole in the same run (`SIGNOFF PASS`): no DRC error in KLayout's deck or Magic's full rules, an LVS match, and a CMFB phase margin of 80.2 to 83.6 degrees on the extracted cell driving the filter's output node at the five locked corners.
 
 ## Crossings and mismatch
 
-`make crossings`, `make mismatch`, `make budget` and `make yield` were run in that order on the circuits of commit 6ab684a, which the CI run's commit 063bae6 leaves unchanged (it changes only documents and `signoff/pending`). `make crossings`, `make mismatch` and `make budget` exit with an error, and `make yield` without one; the misses are listed below and in `signoff/pending`.
+`make crossings`, `make mismatch`, `make budget` and `make yield` were run on commit 9053c9b, the commit of the CI run above, with `make mismatch` first, then `make budget`, `make crossings` and `make yield`. `make crossings`, `make mismatch` and `make budget` exit with an error, and `make yield` without one; the misses are listed below and in `signoff/pending`.
 
 The calibrate bench at the four crossings of the supply, temperature and passive ranges that the locked corners leave out (`make crossings`):
 
 | Process, supply, temperature | R and C | Held code | Calibrated cutoff (MHz) | 40 MHz tone (dB) | Common-mode gain (dB) |
 |---|---|---|---|---|---|
-| ss, 1.7 V, -40 C | low | 16 | 40.91 | -2.84 | -42.6 |
-| ss, 1.7 V, 85 C | low | 16 | 40.28 | -2.97 | -30.1 |
-| ff, 1.9 V, -40 C | high | 24 | 40.32 | -2.96 | -41.2 |
-| ff, 1.7 V, 85 C | low | 16 | 39.30 | -3.20 | -22.2 |
+| ss, 1.7 V, -40 C | low | 16 | 41.07 | -2.81 | -42.5 |
+| ss, 1.7 V, 85 C | low | 16 | 40.34 | -2.95 | -30.1 |
+| ff, 1.9 V, -40 C | high | 24 | 40.45 | -2.93 | -41.1 |
+| ff, 1.7 V, 85 C | low | 16 | 39.35 | -3.19 | -22.3 |
 
 All four lie within 38 to 42 MHz. The target exits with an error because `signoff sim` judges the row `cutoff_centre`, which names tt alone, at the crossings too (a tool item in `signoff/pending`).
 
@@ -137,10 +137,10 @@ All four lie within 38 to 42 MHz. The target exits with an error because `signof
 
 | Corner | Samples | Calibrated cutoff (MHz) | Mean (MHz) | Sigma (MHz) | Mean less and plus three sigma (MHz) | Within 38 to 42 MHz | Within 39 to 41 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 30 | 39.39 to 41.53 | 40.30 | 0.42 | 39.04 to 41.56 | 30 | 29 |
-| ff_hot_low | 10 | 38.26 to 39.49 | 38.77 | 0.41 | 37.55 to 39.99 | 10 | 4 |
+| tt | 30 | 39.45 to 40.88 | 40.30 | 0.415 | 39.05 to 41.54 | 30 | 30 |
+| ff_hot_low | 10 | 38.36 to 39.56 | 38.84 | 0.403 | 37.63 to 40.05 | 10 | 4 |
 
-Every sample lies within 38 to 42 MHz. Three figures miss. The sigma of the thirty samples at tt is 0.42 MHz, against the 0.4 MHz of own row `cutoff_spread` (CI's ten give 0.38 MHz). At ff_hot_low the replica's tracking (-2.83%) pulls the mean to 38.77 MHz, so mean less three sigma falls to 37.55 MHz, below 38 MHz; the locked row `cutoff_3sigma` judges the samples at tt, where it is met, and the target judges it at ff_hot_low too. The sigma there, 0.41 MHz, also misses `cutoff_spread`.
+Every sample lies within 38 to 42 MHz. Three figures miss. The sigma of the thirty samples at tt is 0.415 MHz, against the 0.4 MHz of own row `cutoff_spread` (CI's ten give 0.385 MHz). At ff_hot_low the replica's tracking (-2.81%) pulls the mean to 38.84 MHz, so mean less three sigma falls to 37.63 MHz, below 38 MHz; the locked row `cutoff_3sigma` judges the samples at tt, where it is met, and the target judges it at ff_hot_low too. The sigma there, 0.403 MHz, also misses `cutoff_spread`.
 
 ### Mismatch budget
 
@@ -148,18 +148,18 @@ Every sample lies within 38 to 42 MHz. Three figures miss. The sigma of the thir
 
 | Term | Sigma (% of the cutoff) | Samples | Aim (% of the cutoff) |
 |---|---|---|---|
-| replica devices | 0.715 | 10 | 0.3 (plan) |
-| code step truncation (2.39% step) | 0.691 | nominal | 0.69 (plan) |
-| filter integrators: gm, C and common mode | 0.477 | 10 | 0.3 (own) |
-| tuning DAC and bias | 0.232 | 10 | 0.1 (own) |
-| common-mode servo | 0.229 | 10 | 0.2 (own) |
-| ladder ratio | 0.140 | 10 | 0.25 (plan) |
+| replica devices | 0.719 | 10 | 0.3 (plan) |
+| code step truncation (2.43% step) | 0.703 | nominal | 0.69 (plan) |
+| filter integrators: gm, C and common mode | 0.478 | 10 | 0.3 (own) |
+| tuning DAC and bias | 0.230 | 10 | 0.1 (own) |
+| common-mode servo | 0.227 | 10 | 0.2 (own) |
+| ladder ratio | 0.142 | 10 | 0.25 (plan) |
 | comparator trip point at the replica's capacitors | 0.047 | 10 | 0.15 (plan) |
-| root-sum-square | 1.159 |  |  |
-| every group's mismatch at once (tracking bench) | 0.976 | 10 |  |
-| calibrated cutoff over the whole circuit (`make mismatch`, tt) | 1.050 | 30 | 1.0 (plan) |
+| root-sum-square | 1.169 |  |  |
+| every group's mismatch at once (tracking bench) | 0.975 | 10 |  |
+| calibrated cutoff over the whole circuit (`make mismatch`, tt) | 1.037 | 30 | 1.0 (plan) |
 
-Parts of those terms, from their own benches: the replica's zero-step drift 0.271% (`drift`, plan's aim 0.25%), the output node's common mode 0.219% (`cmoffset`, plan's aim 0.2%) and the ladder's ratio on its own bench 0.145% (`ladder`). The plan's aims are those of the architecture's revisions after the second landing; the own aims are those of the budget configuration, for the terms that the plan does not split out. The root-sum-square, 1.16%, lies within the rough 90% bounds of the thirty samples' sigma (0.82 to 1.28%), so no missing term shows at this sampling. The largest terms are the replica's devices and the code step's truncation, which only a finer step lowers. The replica's term misses the plan's 0.3%, the filter, DAC and bias and servo terms miss their own aims, the drift and the output node's common mode miss the plan's aims by a little, and the whole circuit's 1.05% misses the plan's 1%. `make budget` exits with an error for the missed aims, and each miss is listed in `signoff/pending`.
+Parts of those terms, from their own benches: the replica's zero-step drift 0.272% (`drift`, plan's aim 0.25%), the output node's common mode 0.220% (`cmoffset`, plan's aim 0.2%) and the ladder's ratio on its own bench 0.145% (`ladder`). The plan's aims are those of the architecture's revisions after the second landing; the own aims are those of the budget configuration, for the terms that the plan does not split out. The root-sum-square, 1.17%, lies within the rough 90% bounds of the thirty samples' sigma (0.81 to 1.26%), so no missing term shows at this sampling. The largest terms are the replica's devices and the code step's truncation, which only a finer step lowers. The replica's term misses the plan's 0.3%, the filter, DAC and bias and servo terms miss their own aims, the drift and the output node's common mode miss the plan's aims by a little, and the whole circuit's 1.04% misses the plan's 1%. `make budget` exits with an error for the missed aims, and each miss is listed in `signoff/pending`.
 
 ## Model
 
@@ -167,30 +167,30 @@ Parts of those terms, from their own benches: the replica's zero-step drift 0.27
 
 | Model | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot_low |
 |---|---|---|---|---|---|---|
-| held code, model | 20 | 26 | 25 | 15 | 26 | 17 |
-| held code, transistors | 20 | 27 | 25 | 14 | 25 | 16 |
-| calibrated cutoff, model (MHz) | 40.08 | 40.18 | 40.35 | 40.55 | 39.81 | 40.43 |
-| calibrated cutoff, transistors (MHz) | 40.08 | 41.04 | 40.38 | 39.35 | 38.75 | 39.30 |
-| agreement (%) | 0.00 | 2.09 | 0.06 | 3.04 | 2.75 | 2.88 |
-| Q | 0.704 | 0.701 | 0.699 | 0.707 | 0.690 | 0.708 |
-| HD3, model (dBc) | -59.3 | -61.5 | -55.5 | -55.0 | -60.2 | -60.6 |
-| output noise, model (uVrms) | 269 | 264 | 227 | 276 | 263 | 304 |
-| smallest code-to-gm step (%) | 2.38 | 2.09 | 1.85 | 1.89 | 2.33 | 2.33 |
+| held code, model | 20 | 26 | 24 | 15 | 26 | 17 |
+| held code, transistors | 20 | 26 | 25 | 14 | 25 | 16 |
+| calibrated cutoff, model (MHz) | 40.16 | 40.33 | 39.54 | 40.53 | 39.97 | 40.49 |
+| calibrated cutoff, transistors (MHz) | 40.16 | 40.31 | 40.57 | 39.31 | 38.89 | 39.35 |
+| agreement (%) | 0.01 | 0.06 | 2.54 | 3.09 | 2.76 | 2.91 |
+| Q | 0.704 | 0.701 | 0.698 | 0.707 | 0.689 | 0.708 |
+| HD3, model (dBc) | -59.2 | -61.5 | -55.2 | -55.0 | -60.1 | -60.4 |
+| output noise, model (uVrms) | 269 | 263 | 228 | 276 | 262 | 304 |
+| smallest code-to-gm step (%) | 2.39 | 2.13 | 2.13 | 2.06 | 2.35 | 2.35 |
 
-Where the model and the transistors hold different codes, the model's own cutoff at the transistors' code agrees within 0.42%, so the difference is the replica's tracking, which the model's search does not include. `make codes`, rerun on the circuits of commit 6ab684a, landed every one of 313 targets on the nearest code below at all six corners, with a monotonic curve at each; the target exits with an error because its model bench judges row `model_agreement`, which misses at ff_cold as in CI. The same runs give the model's cutoff shift from the OTA's finite gain and excess phase at the held code: -1.08% at tt, -1.20% at ss_hot, -0.66% at ss_cold, -1.47% at ff_cold, -2.63% at ff_hot and -2.66% at ff_hot_low.
+Where the model and the transistors hold different codes, the model's own cutoff at the transistors' code agrees within 0.40%, so the difference is the replica's tracking, which the model's search does not include. `make codes`, rerun on the circuits of commit 6ab684a, landed every one of 313 targets on the nearest code below at all six corners, with a monotonic curve at each; the target exits with an error because its model bench judges row `model_agreement`, which misses at ff_cold as in CI. The same runs give the model's cutoff shift from the OTA's finite gain and excess phase at the held code: -1.08% at tt, -1.20% at ss_hot, -0.66% at ss_cold, -1.47% at ff_cold, -2.63% at ff_hot and -2.66% at ff_hot_low.
 
 ## Yield
 
-`make yield` draws 2000 fixed-seed samples on the model at tt: the filter's own spread at a fixed code (6.39%, tracking bench) moves its 40 MHz code, and every term of the budget above except the truncation, which the model's search makes itself, moves the replica's crossing against it. No term is taken from the whole circuit's calibrated samples, which it is compared with.
+`make yield` draws 2000 fixed-seed samples on the model at tt: the filter's own spread at a fixed code (6.40%, tracking bench) moves its 40 MHz code, and every term of the budget above except the truncation, which the model's search makes itself, moves the replica's crossing against it. No term is taken from the whole circuit's calibrated samples, which it is compared with.
 
 | Figure | Model, 2000 draws | Transistors, `make mismatch`, 30 samples at tt |
 |---|---|---|
 | Mean (MHz) | 39.99 | 40.30 |
-| Sigma (MHz) | 0.453 | 0.420 (rough 90% bounds 0.329 to 0.511) |
+| Sigma (MHz) | 0.462 | 0.415 (rough 90% bounds 0.325 to 0.505) |
 | Within 5% of 40 MHz | 100.0% | 100.0% (30 of 30; bounds 91.7 to 100%) |
-| Within 2.5% of 40 MHz | 97.5% | 96.7% (29 of 30; bounds 86.4 to 99.3%) |
+| Within 2.5% of 40 MHz | 97.2% | 100.0% (30 of 30; bounds 91.7 to 100%) |
 
-The predicted sigma and both yields lie within the transistors' bounds. The means do not agree: the thirty samples average 0.22 MHz above the nominal circuit's 40.08 MHz, and the model's draws 0.09 MHz below it, a difference of about four standard errors of the samples' mean. Its cause is not found, and it is listed in `signoff/pending`.
+The predicted sigma and both yields lie within the transistors' bounds. The means do not agree: the thirty samples average 0.13 MHz above the nominal circuit's 40.16 MHz, and the model's draws 0.17 MHz below it, a difference of about four standard errors of the samples' mean. Its cause is not found, and it is listed in `signoff/pending`.
 
 ![Yield](yield.png)
 
@@ -228,7 +228,7 @@ Every feedback loop is broken in its bench and its phase margin read at the unit
 
 The logic's self-checking bench runs in Icarus against a behavioural replica and comparator. It checks every target code and the half-codes between them, reset and power-down asserted in the middle of a search, the clock held high or low, `cmp` moving within 0.3 ns of its sampling edge, and the order of the replica's timing signals, and it reported 0 failures. The Icarus reset test found 0 unknown outputs after reset.
 
-The logic is unchanged since commit b3e2a15, and the CI run of commit 063bae6 gave the same figures. `flow/` routes the logic on sky130hd at 50 MHz through the kit's OpenROAD flow and times it at the slow (1.6 V, 100 C) and fast (1.95 V, -40 C) corners with a 5% derate. The kit gives no Liberty file at 1.7 V, so both corners are pessimistic against the supply range.
+The logic is unchanged since commit b3e2a15, and the CI run of commit 9053c9b gave the same figures. `flow/` routes the logic on sky130hd at 50 MHz through the kit's OpenROAD flow and times it at the slow (1.6 V, 100 C) and fast (1.95 V, -40 C) corners with a 5% derate. The kit gives no Liberty file at 1.7 V, so both corners are pessimistic against the supply range.
 
 | Figure | Slow | Fast |
 |---|---|---|

@@ -126,6 +126,8 @@ The lower loop gain costs common-mode offset. At window opening the loop must ta
 
 **An exponential DAC.** Steps of equal ratio from 0.65 to 1.35 of 355 uS need 2.38% a code, and gm follows about the 1.7th power of the array current, so the array current must itself be exponential. The array is a base of about 57.6 units and 23 cells, each on when all of its code bits are high (five single bits, ten pairs and eight triples), with weights first set from the measured gm-to-current law and then trimmed over tuning-bench runs at tt, because the short long-length fingers do not follow W/L exactly. The triode's move to series chains moved the law (gm about as the 1.68th power of the current), and a second trim of 18 runs gives steps of 2.377 to 2.397% over 0.6496 to 1.3504 of 355 uS at tt (`tuning` bench). Once the base's fraction finger needed a stack, it was written as one segment of it, with several times its current, so the base now uses the cells' own stacking code. The first cut missed `tuning_settle` at the hot corners (0.218% at ss_hot), because on the step from 16 to 15 twelve cells switch on at once and each one's source node took its charge from vtune, a 45 mV dip with a 13 ns time constant. Idle cells now dump into an NMOS diode instead of vss, and cells under one unit use narrow switches (0.026% at ss_hot). The model's fit then stopped at its first point, because the linear start was already within 1e-5 of the sweep; its tolerances are 1e-15.
 
+**The DAC's span rested on the benches' kinder reference.** Every deck fed iref from a 20 uA source with 5 Mohm from vdd beside it, so the pin received about 20.18 uA, and the DAC's cells had been trimmed on that. With exactly 20 uA into the pin the `tuning` bench at tt read gm at code 0 and code 31 as 0.642 and 1.338 of 355 uS, so `tuning_high` missed, and the cells' ratio left both ends inside 0.65 and 1.35 over only about 0.3% of overall scale. The resistors are gone from every deck. Widening the fixed sink alone leaves almost no room, because the ratio narrows as the scale grows (a 1.39 um sink gave 0.6493 and 1.3493, a ratio that fits both ends over only about 0.05% of scale). The base and cells are trimmed again, over twelve runs of a copy of the `tuning` bench's code sweep at tt, for 0.6472 to 1.3568 with steps of 2.388 to 2.437%, about 0.5% past each end. A first cut of the trim (0.6464 to 1.3562) also changed how seven of the array's devices were split into fingers and segments, which redrew every later device's mismatch: CI's ten samples at tt then gave 39.09 to 41.10 MHz with a sigma of 0.616 MHz and missed `cutoff_3sigma` at 42.02 MHz. The first cut was not run over more samples, so how much of that was the draw alone is not known. The trim now keeps each cell's device and segment count, so the draws stay those of the earlier trim, and the same ten samples give 39.45 to 40.79 MHz with a sigma of 0.385 MHz, against 39.39 to 40.72 MHz and 0.38 MHz before (`signoff sim signoff/soutra.toml calibrate --corner tt`, commit 9053c9b). On that commit, against the earlier runs on the circuits of commit 6ab684a, `make mismatch` gives a sigma of 0.415 MHz over thirty samples at tt (0.42 before) and, at ff_hot_low, 38.36 to 39.56 MHz with a mean of 38.84 MHz, a sigma of 0.403 MHz and mean less three sigma of 37.63 MHz (38.26 to 39.49 MHz, 38.77, 0.41 and 37.55 before). `make budget` gives every term within 2% of its earlier figure (replica devices 0.719%, truncation 0.703%, filter 0.478%, DAC and bias 0.230%, servo 0.227%, ladder 0.142%, comparator 0.047%, drift 0.272%, output node's common mode 0.220%), so no listed miss worsens by more than a tenth there. The CI run of commit 9053c9b gives the replica's tracking as -2.81 to +1.73% over the six corners (-2.83 to +1.74% before) and the model's agreement at ff_cold as 3.09% (3.04% before), within a tenth too.
+
 **Ladder pieces.** The ladder's ratio rested on ten small units. Every resistor is now a 5.73 by 5.81 um piece of 402 ohm, the widest drawn width, because the kit's head term sets most of res_high_po's mismatch and shrinks only with width. The string is twenty units of two pieces in parallel, with the threshold across twenty and the step across four, so the ratio stays 5.0 and the taps keep 2 kohm and 400 ohm. The ratio's sigma fell from 0.415% to 0.145% (`ladder` bench, ten samples at tt, different draws), and the loop's margin from 63.1 to 58.4 degrees at tt (51.5 at ss_cold) with the larger resistors' capacitance.
 
 **The comparator's offset grew at its floating inputs.** After the charge sharing the comparator's inputs float on the replica's capacitors, and its first stage's swing kicked back through the input devices' gate-drain capacitance. A bench that builds the replica's sampling network from kit devices with their mismatch silenced (`sampler`) and bisects the trip point at the capacitors over two trials, as the logic runs them, gave 5.0 mV sigma at the capacitors, 1.24% of the threshold, over ten samples at tt. The comparator is now auto-zeroed while `pre` holds its inputs at vref: a resistor-loaded preamp with a gain of about 4.3, whose drains swing little and return at the trip point to where they sat during the auto-zero, two unit plates a side that store the offset, and a gain stage whose inputs close onto their own drains during `pre`. The trip point's sigma is 0.19 mV (0.047%) over ten samples at tt, and 0.38 mV (0.096%) in a scratch run with the sampling gates' mismatch on too. A latch set by chop and cleared by pre keeps the comparator on the capacitors through the read. Three things went wrong on the way. A standard-Vt 2/1 mirror in the gain stage put its diode at 0.65 V, left the tail in triode and moved the trip point by 1.87 mV, so the mirror and the output device are low-Vt. The reset gates' turn-off charge arrived before the auto-zero ended, which gave 1.04 mV over ten samples with the sampling gates' mismatch on, so the reset gates now open two slow inverters after `pre` falls. Minimum standard-Vt reset gates were worse (0.81 mV), so they stay low-Vt.
