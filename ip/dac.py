@@ -36,9 +36,9 @@ DUMP_DIODE_LENGTH = 2
 # 20 uA into iref, for gm from 0.6472 to 1.3568 of 355 uS in equal steps (2.388 to 2.437 % a code).
 # Both ends sit about 0.5 % past the 0.65 and 1.35 that the span needs, so the span survives that
 # much error in the reference current or the overall scale.
-# The trim kept every cell's count of devices and stacked segments, so the array's device list is
-# unchanged and the fixed-seed mismatch samples, drawn device by device in netlist order, stay
-# comparable with those of the earlier trim. Some cells sit at the edge of that range.
+# A retrim must keep every cell's count of devices and stacked segments, because the kit draws
+# mismatch device by device in netlist order and a new device list redraws every fixed-seed
+# sample of the devices after the DAC. Some cells sit at the edge of that range.
 BASE_UNITS = 57.7719
 CELLS = {
     (0,): 0.7013, (1,): 1.4451, (2,): 2.9807, (3,): 6.2499, (4,): 13.6959,
